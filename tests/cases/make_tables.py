@@ -1,0 +1,37 @@
+"""Writes the small monitor tables that the measurement tests read."""
+
+from pathlib import Path
+
+HERE = Path(__file__).parent
+
+
+def write(name, header, rows):
+    text = " ".join(header) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n"
+    (HERE / name).write_text(text)
+
+
+def bit_table(name, reads, done=True):
+    """reads: list of (dout, expect) words; one 20 ns cycle each, check high from 10 to 30 ns."""
+    header = ["time", "v(check)", "v(done)"] + [f"v(dout{b})" for b in range(16)] + [f"v(expect{b})" for b in range(16)]
+    rows = []
+    step = 1e-9
+    total = 40 * (len(reads) + 1)
+    for tick in range(total + 1):
+        when = tick * step
+        cycle, phase = divmod(tick, 40)
+        check = 1.0 if cycle < len(reads) and 10 <= phase < 30 else 0.0
+        index = min(cycle, len(reads) - 1)
+        dout, expect = reads[index]
+        finished = 1.0 if done and cycle >= len(reads) else 0.0
+        rows.append([when, check, finished]
+                    + [float((dout >> b) & 1) for b in range(16)]
+                    + [float((expect >> b) & 1) for b in range(16)])
+    write(name, header, rows)
+
+
+if __name__ == "__main__":
+    bit_table("bits_clean.txt", [(0xAAAA, 0xAAAA), (0x5555, 0x5555), (0xAAAA, 0xAAAA)])
+    bit_table("bits_three_errors.txt", [(0xAAAB, 0xAAAA), (0x5555, 0x5555), (0x0AAA, 0xAAAA)])
+    bit_table("bits_unfinished.txt", [(0xAAAA, 0xAAAA)], done=False)
+    write("energy_square.txt", ["time", "v(vdd_pin)", "i(vvdd)", "v(vddh_pin)", "i(vvddh)"],
+          [[t * 1e-9, 1.2, -1e-3 if 10 <= t < 20 else 0.0, 2.5, -2e-4] for t in range(31)])
