@@ -9,8 +9,9 @@ build: netlists
 
 netlists: $(NETLISTS)
 
+# every leaf depends on every schematic, since sense_amp carries its sub-blocks
 # xschem exits 1 without a netlist when HOME has no .xschem
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o ../build/xschem \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]' $*.sch
@@ -31,3 +32,16 @@ signoff: build
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# sequencer image for co-simulation in ngspice (d_cosim, Icarus)
+SEQ_SOURCES := rtl/daylong_sequencer.sv rtl/daylong_cosim.sv
+
+.PHONY: seq
+
+build: seq
+
+seq: build/seq/daylong_cosim.vvp
+
+build/seq/daylong_cosim.vvp: $(SEQ_SOURCES)
+	@mkdir -p build/seq
+	iverilog -g2012 -s daylong_cosim -o $@ $(SEQ_SOURCES)

@@ -1,0 +1,34 @@
+whole macro with the co-simulated sequencer, checkerboard and inverse, clean supply
+.include spice/column.spice
+.include spice/daylong_analog.spice
+.include benches/macro_rig.inc
+
+* core supply through the package
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd_mid 1
+lvdd vdd_mid vdd_pin 1n
+
+* the default tolerances and KLU make the 2,100-transistor run fit its time budget
+.option reltol=1e-3 klu
+.save v(vdd_pin) v(clk) v(done) v(check) v(ready)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
++ v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
+
+.control
+stop when v(done) gt 0.5
+tran 200p 2u
+rusage totaltime
+set wr_singlescale
+set wr_vecnames
+wrdata macro_monitor.txt v(check) v(done)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
++ v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
+meas tran done_t when v(done)=0.5 rise=1
+let done_ns = done_t * 1e9
+echo done_ns = $&done_ns
+.endc
+.end

@@ -1,0 +1,51 @@
+sa_offset: one bisection step, sense amplifier decision at a dc input difference
+
+* measure/offset.py fills in the fields between at signs for each step
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELLS@
+
+.param dv=@DV@
+.param vref={vdd-0.3}
+
+* supply
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 1
+
+* reference through 1 kohm, with one column's share of the decoupling
+vref vrefsrc 0 {vref}
+rref vrefsrc vref 1k
+xcdec vref 0 cap_cmim w=26u l=26u
+
+* read bitline from a dc source at vref + dv, drains and wire on the node
+vrbl rblsrc 0 {vref+dv}
+rrbl rblsrc rbl 2k
+xcrbl rbl 0 cparasitic c=14f
+
+* strobes from kit buffers: enable, release, strobe
+vpae paesrc 0 pulse(0 {vdd} 0.2n 0.15n 0.15n 20n 40n)
+rpae paesrc paein 100
+xbpae pae paein vdd 0 sg13g2_buf_4
+vpre presrc 0 pulse(0 {vdd} 1.2n 0.15n 0.15n 20n 40n)
+rpre presrc prein 100
+xbpre pre_n prein vdd 0 sg13g2_buf_4
+vsae saesrc 0 pulse(0 {vdd} 5.2n 0.15n 0.15n 20n 40n)
+rsae saesrc saein 100
+xbsae sae saein vdd 0 sg13g2_buf_4
+
+xdut rbl vref pre_n pae sae sdata vdd 0 sense_amp
+xload sdataout sdata vdd 0 sg13g2_buf_1
+
+* sdata starts low; a decision near the threshold takes up to about 2 ns, so it is read 4 ns after the strobe
+.ic v(sdata)=0 v(xdut.xlatch.sdata_n)=1
+.save v(sdata) v(vdd)
+.tran 10p 9.3n
+
+.control
+run
+meas tran level find v(sdata) at=9.2n
+meas tran supply find v(vdd) at=9.2n
+echo sdata_level = $&level
+echo supply_level = $&supply
+.endc
+.end
