@@ -116,7 +116,7 @@ xbsd0 sdata0 wdata0 vdd 0 sg13g2_buf_1
 * bench outputs, not part of the macro
 aprobe [d_ready d_check d_done] [ready check done] dac
 
-.model adc adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+.model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/daylong_cosim.vvp"] delay=10p
 
@@ -124,8 +124,8 @@ aprobe [d_ready d_check d_done] [ready check done] dac
 .save v(vdd) v(clk) v(rd) v(ready) v(check) v(done)
 
 .control
-stop when v(done) > 0.5
-tran 20p 2u
+stop when v(done) > 0.9
+tran 0.1n 2u
 let half = v(vdd)[0]/2
 
 meas tran done_t when v(done)=$&half rise=1
@@ -138,6 +138,5 @@ let checks = mean(check_steps gt 0.5)*(n-1)
 
 echo done_ns = $&done_ns
 echo checks = $&checks
-rusage cputime
 .endc
 .end

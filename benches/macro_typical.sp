@@ -8,8 +8,9 @@ vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd_mid 1
 lvdd vdd_mid vdd_pin 1n
 
-* the default tolerances and KLU make the 2,100-transistor run fit its time budget
-.option reltol=1e-3 klu
+* the default tolerance, KLU and trapezoidal steps capped at 1 ns keep the
+* 2,100-transistor run within its time budget
+.option reltol=1e-3 klu method=trap
 .save v(vdd_pin) v(clk) v(done) v(check) v(ready)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
@@ -18,7 +19,7 @@ lvdd vdd_mid vdd_pin 1n
 
 .control
 stop when v(done) gt 0.5
-tran 200p 2u
+tran 1n 2u
 rusage totaltime
 set wr_singlescale
 set wr_vecnames

@@ -10,9 +10,9 @@ T {release gate and drivers} -40 380 0 0 0.3 0.3 {}
 T {replica bitline} -40 880 0 0 0.3 0.3 {}
 T {sense latch, cleared by RD low} -40 1380 0 0 0.3 0.3 {}
 T {restore margin} -40 1880 0 0 0.3 0.3 {}
-T {small, drives one inverter} 40 -60 0 0 0.2 0.2 {}
+T {small, drives one inverter, series pair of the AOI widened} 40 -60 0 0 0.2 0.2 {}
 T {16 preamplifier tails and wire, about 110 fF} 360 -60 0 0 0.2 0.2 {}
-T {long channel for about 1 ns at tt} 600 260 0 0 0.2 0.2 {}
+T {long channel, PAE leads the release by about 2.7 ns at tt} 600 260 0 0 0.2 0.2 {}
 T {three in series, widened} 40 900 0 0 0.2 0.2 {}
 T {about 110 fF each, PRE_N and WLE} 560 720 0 0 0.2 0.2 {}
 T {fast replica restore} 40 960 0 0 0.2 0.2 {}
@@ -20,6 +20,8 @@ T {same size as the cell's MR and MS} 40 1300 0 0 0.2 0.2 {}
 T {about 200 fF, 2.5 C_RBL} 220 1200 0 0 0.2 0.2 {}
 T {trips near VDD/2, light load} 440 1200 0 0 0.2 0.2 {}
 T {series pair widened} 40 1440 0 0 0.2 0.2 {}
+T {reset pull-up and pull-downs, 1 um, drive the SAE driver gate} 220 1800 0 0 0.2 0.2 {}
+T {parallel pull-ups, one suffices} 380 440 0 0 0.2 0.2 {}
 T {keeper inverter, minimum} 440 1700 0 0 0.2 0.2 {}
 T {16 latch clocks and wire, about 110 fF} 640 1700 0 0 0.2 0.2 {}
 T {about 1.6 ns at ss_cold, covers the latch decision} 0 2260 0 0 0.2 0.2 {}
@@ -30,21 +32,31 @@ C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=WLE}
 C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=SAE}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=RD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PRE_N}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=pa1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPA2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MPA1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l5 lab=pa1}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=PRE_N}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=RD}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 lab=paen}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 100 0 0 {name=MPA3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 70 0 1 {name=l501 lab=pa1}
+C {devices/lab_pin.sym} 140 100 0 0 {name=l502 lab=pae_hold}
+C {devices/lab_pin.sym} 180 130 0 1 {name=l503 lab=paen}
+C {devices/lab_pin.sym} 180 100 0 1 {name=l504 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l9 lab=paen}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=RD}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=na1}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l505 lab=na1}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l506 lab=pae_hold}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l507 lab=VSS}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l508 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 200 0 0 {name=MNA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 170 0 1 {name=l13 lab=paen}
 C {devices/lab_pin.sym} 140 200 0 0 {name=l14 lab=PRE_N}
@@ -60,42 +72,42 @@ C {devices/lab_pin.sym} 340 170 0 1 {name=l21 lab=PAE}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l22 lab=paen}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPD1 l=0.65u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPD1 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l26 lab=RD}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l27 lab=rd1}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MND1 l=0.65u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MND1 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l29 lab=rd1}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=RD}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MPD2 l=0.65u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MPD2 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l34 lab=rd1}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l35 lab=rd2}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=MND2 l=0.65u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=MND2 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 170 0 1 {name=l37 lab=rd2}
 C {devices/lab_pin.sym} 740 200 0 0 {name=l38 lab=rd1}
 C {devices/lab_pin.sym} 780 230 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 780 200 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=MPD3 l=0.65u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=MPD3 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 -30 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l42 lab=rd2}
 C {devices/lab_pin.sym} 940 30 0 1 {name=l43 lab=rd3}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 200 0 0 {name=MND3 l=0.65u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 200 0 0 {name=MND3 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 170 0 1 {name=l45 lab=rd3}
 C {devices/lab_pin.sym} 900 200 0 0 {name=l46 lab=rd2}
 C {devices/lab_pin.sym} 940 230 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 940 200 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MPD4 l=0.65u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MPD4 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l50 lab=rd3}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l51 lab=rdd}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 200 0 0 {name=MND4 l=0.65u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 200 0 0 {name=MND4 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 170 0 1 {name=l53 lab=rdd}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l54 lab=rd3}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l55 lab=VSS}
@@ -278,3 +290,45 @@ C {devices/lab_pin.sym} 660 2170 0 1 {name=l195 lab=hold_n}
 C {devices/lab_pin.sym} 620 2200 0 0 {name=l196 lab=m4}
 C {devices/lab_pin.sym} 660 2230 0 1 {name=l197 lab=VSS}
 C {devices/lab_pin.sym} 660 2200 0 1 {name=l198 lab=VSS}
+T {preamplifier hold} -40 2380 0 0 0.3 0.3 {}
+T {long channel, PAE stays about 2 ns past the restore so RBL and the preamplifier settle} 0 2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2450 0 0 {name=MPH1 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2420 0 1 {name=l600 lab=VDD}
+C {devices/lab_pin.sym} -20 2450 0 1 {name=l601 lab=hold_n}
+C {devices/lab_pin.sym} 20 2480 0 1 {name=l602 lab=ph1}
+C {devices/lab_pin.sym} 20 2450 0 1 {name=l603 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNH1 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l604 lab=ph1}
+C {devices/lab_pin.sym} -20 2600 0 1 {name=l605 lab=hold_n}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l606 lab=VSS}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l607 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 2450 0 0 {name=MPH2 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 2420 0 1 {name=l608 lab=VDD}
+C {devices/lab_pin.sym} 140 2450 0 1 {name=l609 lab=ph1}
+C {devices/lab_pin.sym} 180 2480 0 1 {name=l610 lab=ph2}
+C {devices/lab_pin.sym} 180 2450 0 1 {name=l611 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 2600 0 0 {name=MNH2 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 2570 0 1 {name=l612 lab=ph2}
+C {devices/lab_pin.sym} 140 2600 0 1 {name=l613 lab=ph1}
+C {devices/lab_pin.sym} 180 2630 0 1 {name=l614 lab=VSS}
+C {devices/lab_pin.sym} 180 2600 0 1 {name=l615 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2450 0 0 {name=MPH3 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 2420 0 1 {name=l616 lab=VDD}
+C {devices/lab_pin.sym} 300 2450 0 1 {name=l617 lab=ph2}
+C {devices/lab_pin.sym} 340 2480 0 1 {name=l618 lab=ph3}
+C {devices/lab_pin.sym} 340 2450 0 1 {name=l619 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2600 0 0 {name=MNH3 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 2570 0 1 {name=l620 lab=ph3}
+C {devices/lab_pin.sym} 300 2600 0 1 {name=l621 lab=ph2}
+C {devices/lab_pin.sym} 340 2630 0 1 {name=l622 lab=VSS}
+C {devices/lab_pin.sym} 340 2600 0 1 {name=l623 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2450 0 0 {name=MPH4 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 2420 0 1 {name=l624 lab=VDD}
+C {devices/lab_pin.sym} 460 2450 0 1 {name=l625 lab=ph3}
+C {devices/lab_pin.sym} 500 2480 0 1 {name=l626 lab=pae_hold}
+C {devices/lab_pin.sym} 500 2450 0 1 {name=l627 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2600 0 0 {name=MNH4 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 2570 0 1 {name=l628 lab=pae_hold}
+C {devices/lab_pin.sym} 460 2600 0 1 {name=l629 lab=ph3}
+C {devices/lab_pin.sym} 500 2630 0 1 {name=l630 lab=VSS}
+C {devices/lab_pin.sym} 500 2600 0 1 {name=l631 lab=VSS}

@@ -18,6 +18,7 @@ C {rbl_precharge.sym} -200 -160 0 0 {name=xprecharge}
 C {devices/lab_pin.sym} -280 -180 0 0 {name=l1 lab=PRE_N}
 C {devices/lab_pin.sym} -120 -180 0 0 {name=l2 lab=RBL}
 C {devices/lab_pin.sym} -120 -140 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} -280 -140 0 0 {name=l17 lab=VSS}
 C {sa_preamp.sym} -200 60 0 0 {name=xpreamp}
 C {devices/lab_pin.sym} -280 0 0 0 {name=l4 lab=RBL}
 C {devices/lab_pin.sym} -280 20 0 0 {name=l5 lab=VREF}

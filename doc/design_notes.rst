@@ -1,0 +1,79 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the
+schematic unless stated.
+
+Storage node at the operating point
+-----------------------------------
+The operating point failed on every storage node, since SN has no DC path. ngspice fell back to a
+transient start, which left SN at arbitrary values and moved the measured gate leakage at tt from
+15.4 pA to 20.2 pA. Every bench now starts SN with ``.ic`` (0 V), and the cell's leakage agrees with
+a separate DC check.
+
+Level shifter at sf_cold
+------------------------
+With hv pull-downs of 1 um and cross-coupled pull-ups of 0.3/0.45 um the shifter did not flip at
+sf, 0 C, VDD 1.03 V and VDDH 2.75 V, because the cold hv NMOS lost to the fast hv PMOS. The
+pull-ups were lengthened to 1 um and the pull-downs widened to 3 um. The shifter then flips down to
+VDD 0.85 V at that corner.
+
+Preamplifier gain at ss_cold and 1.03 V
+---------------------------------------
+A plain diode-loaded preamplifier put its input pair in triode (V_DS about 0.02 V) and gave a gain
+of 0.1 to 0.6, because VREF sits only 0.25 V below VDD while the PMOS threshold is about 0.5 V.
+Short wide loads, an input pair at l = 0.13 um in weak inversion and a cross-coupled PMOS of a
+quarter of the load's width bring the gain to 2.1 to 2.9 at every corner. The cross-coupled pair is
+a departure from pure diode loads, kept because no diode-only load reached a gain of 2 at 1.03 V.
+
+Preamplifier output lag
+-----------------------
+With RBL at VDD under the precharge, the preamplifier's outputs saturate and then slew back, which
+took 2 to 3.7 ns. Loads at l = 0.2 um, two-finger input devices and about 30 uA of tail current at
+tt bring the lag to 0.5 to 1.5 ns.
+
+PAE load
+--------
+A tail switch of 1/3 um put 22 fF on PAE per column, 350 fF across the macro. A 0.5/2 um tail
+switch puts 5 to 6 fF on it.
+
+Kickback from the preamplifier's turn-on
+----------------------------------------
+The first cut kicked a floating zero's bitline by 98 mV at tt (kickback bench), against the 10 mV
+limit. About 86 mV came from the preamplifier still settling when the precharge let go: with PAE
+low the tail and the bitline-side output float up to about 0.82 V, and after PAE they fall to
+0.56 V with about 230 fF on about 37 uA, only two thirds done 0.9 ns later. RBL follows that node
+with a ratio of 0.77, through about 96 fF of the input pair's gate (64 fF of it overlap) against
+about 25 fF of cells, wire and precharge. The precharge's release edge gave 9.5 mV and the latch's
+SAE edge 18 mV.
+
+The latch's first-stage pair was cut to 0.6/0.35 um and its tail to 3 um, which cuts the SAE term to
+about 7 mV. A dummy PMOS with source and drain on RBL, driven by PRE_N's inverse, cancels the
+release edge. A longer input pair of the same area did not help, because its stronger inversion
+doubled the release term and its gain fell to 1.04 at fs_hot. Gating PAE locally inside the sense
+amplifier made the kick 167 mV, because the preamplifier then stopped before RBL was restored and
+its next turn-on started from the last read's state. The settling term needs a longer lead of PAE
+before the release, which is a read-timer change.
+
+Comparisons in ngspice control blocks
+-------------------------------------
+``<`` and ``>`` in a ``.control`` line are taken as redirections, which wrote files named
+``0.8)`` and dropped the figures. Comparisons use ``lt`` and ``gt``.
+
+Co-simulation ports wider than 32 bits
+--------------------------------------
+The Icarus interface of d_cosim swaps the 32-bit words of a port wider than 32 bits, which scrambled
+the sequencer's outputs. The wrapper's ports are at most 32 bits wide.
+
+Clock through an adc_bridge
+---------------------------
+An adc_bridge with an undecided band between in_low and in_high gives Icarus an x on the clock
+during every edge, which counted as a second edge. Every input bridge has a single threshold at
+half the supply.
+
+Simulation time of the whole macro
+----------------------------------
+The first whole-macro run at tt, with gear integration, reltol 1e-4 and steps capped at 200 ps,
+had not finished after 28 CPU minutes, against 15 allowed. 200 ns of it took 169 s, 148 s of it
+in device evaluation, with 35% of the timepoints rejected. Trapezoidal integration, KLU, the
+default reltol of 1e-3 and a 1 ns step cap cut those 200 ns to 117 s.

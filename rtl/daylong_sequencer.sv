@@ -1,0 +1,179 @@
+`timescale 1ns / 1ps
+
+module daylong_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        req,
+    input  logic        we,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    input  logic [15:0] sdata,
+    output logic        ready,
+    output logic [15:0] dout,
+    output logic [15:0] wwlen,
+    output logic [15:0] rwlen,
+    output logic [15:0] wdata,
+    output logic        rd
+);
+
+    localparam int unsigned REFRESH_PERIOD = 24;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        READ,
+        WRITE,
+        REFRESH_READ,
+        REFRESH_WRITE
+    } operation_t;
+
+    // reset release synchronised to the clock
+    logic reset_stage, reset_n_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_stage  <= 1'b0;
+            reset_n_sync <= 1'b0;
+        end else begin
+            reset_stage  <= 1'b1;
+            reset_n_sync <= reset_stage;
+        end
+    end
+
+    // state
+    operation_t operation, next_operation;
+    logic       awake;
+    logic [4:0] interval_count;
+    logic [3:0] refresh_address;
+    logic [15:0] refresh_data;
+    logic       refresh_due;
+
+    assign refresh_due = (interval_count == 5'(REFRESH_PERIOD - 1));
+
+    // ready falls one cycle ahead of a refresh, so no request is taken at the two
+    // edges that start its read and its write
+    assign ready = awake && !refresh_due && (operation != REFRESH_READ);
+
+    always_comb begin
+        if (operation == REFRESH_READ)
+            next_operation = REFRESH_WRITE;
+        else if (refresh_due)
+            next_operation = REFRESH_READ;
+        else if (ready && req && we)
+            next_operation = WRITE;
+        else if (ready && req)
+            next_operation = READ;
+        else
+            next_operation = IDLE;
+    end
+
+    // word of the next cycle
+    logic [3:0] next_address;
+
+    always_comb begin
+        if (next_operation == REFRESH_READ || next_operation == REFRESH_WRITE)
+            next_address = refresh_address;
+        else
+            next_address = addr;
+    end
+
+    always_ff @(posedge clk or negedge reset_n_sync) begin
+        if (!reset_n_sync) begin
+            awake           <= 1'b0;
+            operation       <= IDLE;
+            interval_count  <= '0;
+            refresh_address <= '0;
+        end else begin
+            awake     <= 1'b1;
+            operation <= next_operation;
+
+            if (refresh_due)
+                interval_count <= '0;
+            else
+                interval_count <= interval_count + 5'd1;
+
+            if (operation == REFRESH_WRITE)
+                refresh_address <= refresh_address + 4'd1;
+        end
+    end
+
+    // read wordline enables and write data, held for the whole cycle
+    always_ff @(posedge clk or negedge reset_n_sync) begin
+        if (!reset_n_sync) begin
+            rwlen <= '0;
+            wdata <= '0;
+        end else begin
+            if (next_operation == READ || next_operation == REFRESH_READ)
+                rwlen <= 16'(1) << next_address;
+            else
+                rwlen <= '0;
+
+            if (next_operation == WRITE)
+                wdata <= din;
+            else if (next_operation == REFRESH_WRITE)
+                wdata <= refresh_data;
+        end
+    end
+
+    // sense data at the falling edge of a read cycle
+    always_ff @(negedge clk or negedge reset_n_sync) begin
+        if (!reset_n_sync) begin
+            dout         <= '0;
+            refresh_data <= '0;
+        end else begin
+            if (operation == READ)
+                dout <= sdata;
+            if (operation == REFRESH_READ)
+                refresh_data <= sdata;
+        end
+    end
+
+    // rd and wwlen are gated clocks, high in the first half of their cycle only.
+    // Each enable is latched while the clock is low, so neither a register update
+    // after the rising edge nor a change of address can glitch them.
+    logic        read_enable;
+    logic [15:0] write_enable;
+
+    always_comb begin
+        read_enable  = (next_operation == READ || next_operation == REFRESH_READ);
+        write_enable = '0;
+        if (next_operation == WRITE || next_operation == REFRESH_WRITE)
+            write_enable[next_address] = 1'b1;
+    end
+
+    daylong_clock_gate read_gate (
+        .clk    (clk),
+        .rst_n  (reset_n_sync),
+        .enable (read_enable),
+        .gated  (rd)
+    );
+
+    for (genvar word = 0; word < 16; word++) begin : write_gates
+        daylong_clock_gate write_gate (
+            .clk    (clk),
+            .rst_n  (reset_n_sync),
+            .enable (write_enable[word]),
+            .gated  (wwlen[word])
+        );
+    end
+
+endmodule
+
+module daylong_clock_gate (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic enable,
+    output logic gated
+);
+
+    logic enable_latched;
+
+    always_latch begin
+        if (!rst_n)
+            enable_latched = 1'b0;
+        else if (!clk)
+            enable_latched = enable;
+    end
+
+    assign gated = clk & enable_latched;
+
+endmodule
