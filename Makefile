@@ -45,3 +45,9 @@ seq: build/seq/daylong_cosim.vvp
 build/seq/daylong_cosim.vvp: $(SEQ_SOURCES)
 	@mkdir -p build/seq
 	iverilog -g2012 -s daylong_cosim -o $@ $(SEQ_SOURCES)
+
+# the main job: the whole macro at tt, and one column's access time
+.PHONY: macro
+
+macro: build
+	signoff sim signoff/daylong.toml macro_typical read_access --corner tt

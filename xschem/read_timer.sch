@@ -12,7 +12,7 @@ T {sense latch, cleared by RD low} -40 1380 0 0 0.3 0.3 {}
 T {restore margin} -40 1880 0 0 0.3 0.3 {}
 T {small, drives one inverter, series pair of the AOI widened} 40 -60 0 0 0.2 0.2 {}
 T {16 preamplifier tails and wire, about 110 fF} 360 -60 0 0 0.2 0.2 {}
-T {long channel, PAE leads the release by about 2.7 ns at tt} 600 260 0 0 0.2 0.2 {}
+T {long channel, PAE leads the release by about 3.2 ns at tt} 600 260 0 0 0.2 0.2 {}
 T {three in series, widened} 40 900 0 0 0.2 0.2 {}
 T {about 110 fF each, PRE_N and WLE} 560 720 0 0 0.2 0.2 {}
 T {fast replica restore} 40 960 0 0 0.2 0.2 {}
@@ -72,42 +72,42 @@ C {devices/lab_pin.sym} 340 170 0 1 {name=l21 lab=PAE}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l22 lab=paen}
 C {devices/lab_pin.sym} 340 230 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 340 200 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPD1 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPD1 l=1.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l26 lab=RD}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l27 lab=rd1}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MND1 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MND1 l=1.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l29 lab=rd1}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l30 lab=RD}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MPD2 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=MPD2 l=1.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l34 lab=rd1}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l35 lab=rd2}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=MND2 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=MND2 l=1.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 170 0 1 {name=l37 lab=rd2}
 C {devices/lab_pin.sym} 740 200 0 0 {name=l38 lab=rd1}
 C {devices/lab_pin.sym} 780 230 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 780 200 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=MPD3 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=MPD3 l=1.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 -30 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l42 lab=rd2}
 C {devices/lab_pin.sym} 940 30 0 1 {name=l43 lab=rd3}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 200 0 0 {name=MND3 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 200 0 0 {name=MND3 l=1.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 170 0 1 {name=l45 lab=rd3}
 C {devices/lab_pin.sym} 900 200 0 0 {name=l46 lab=rd2}
 C {devices/lab_pin.sym} 940 230 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 940 200 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MPD4 l=1.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MPD4 l=1.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l50 lab=rd3}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l51 lab=rdd}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 200 0 0 {name=MND4 l=1.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 200 0 0 {name=MND4 l=1.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 170 0 1 {name=l53 lab=rdd}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l54 lab=rd3}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l55 lab=VSS}
