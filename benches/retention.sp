@@ -40,6 +40,8 @@ xrig wwlen0 wwlen1 rwlen0 rwlen1 wdata rd vref sdata vdd_pin vddh_pin 0
 xseq_in sdata_seq sdata vdd_pin 0 sg13g2_buf_1
 
 .save v(sdata) v(vdd_pin) v(xrig.xcol.xcell0.sn) v(xrig.xcol.xcell1.sn)
+* trapezoidal steps, since gear with 20 ns steps stalled on the supply inductor at ss_cold
+.option method=trap
 .tran 50p 200.13u 0 20n
 
 .control

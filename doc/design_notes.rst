@@ -52,8 +52,10 @@ about 7 mV. A dummy PMOS with source and drain on RBL, driven by PRE_N's inverse
 release edge. A longer input pair of the same area did not help, because its stronger inversion
 doubled the release term and its gain fell to 1.04 at fs_hot. Gating PAE locally inside the sense
 amplifier made the kick 167 mV, because the preamplifier then stopped before RBL was restored and
-its next turn-on started from the last read's state. The settling term needs a longer lead of PAE
-before the release, which is a read-timer change.
+its next turn-on started from the last read's state. The settling term needed a longer lead of PAE
+before the release. The timer's release delay chain was lengthened from l = 0.65 um to 1.6 um, so PAE
+leads the release by about 3.2 ns at tt, and the kick fell to 4 to 7 mV at tt, ss_cold, sf_cold and
+fs_hot. At l = 1.3 um ss_cold still read 11.2 mV, because its weaker tail settles slower.
 
 Comparisons in ngspice control blocks
 -------------------------------------
@@ -77,3 +79,25 @@ The first whole-macro run at tt, with gear integration, reltol 1e-4 and steps ca
 had not finished after 28 CPU minutes, against 15 allowed. 200 ns of it took 169 s, 148 s of it
 in device evaluation, with 35% of the timepoints rejected. Trapezoidal integration, KLU, the
 default reltol of 1e-3 and a 1 ns step cap cut those 200 ns to 117 s.
+
+Read energy
+-----------
+The first cut used 11.07 pJ for a 16-bit read at tt (read_energy), against the 10 pJ limit, almost
+all of it inside the read's active window. PAE was RD or PRE_N, which held the 16 preamplifiers on
+for the whole high half of the clock, about 10 ns, and the tail drew 39 uA at tt. The timer now
+drops PAE about 2.8 ns after the precharge restarts, long enough for RBL and the preamplifier to
+settle, and the tail switch was lengthened to 30 uA at tt. The read then takes 8.43 pJ. Stopping
+the preamplifier before RBL was restored was tried first and made the kickback worse, because the
+next read started from the last read's state.
+
+Last strobe of the macro run
+----------------------------
+The stimulus first raised its done flag at the same falling edge that loaded the last read's DOUT.
+A run that stops on done then ends inside that read's check strobe, where DOUT is still changing,
+so the last word could not be compared. done now rises at the next rising edge, after the strobe.
+
+Retention run at ss_cold
+------------------------
+With gear integration and steps up to 20 ns the retention run stopped with 'timestep too small' on
+the node between the supply's resistor and inductor, 7.5 ns into the first write at ss_cold. The
+retention deck uses trapezoidal integration, which runs through.
