@@ -101,3 +101,28 @@ Retention run at ss_cold
 With gear integration and steps up to 20 ns the retention run stopped with 'timestep too small' on
 the node between the supply's resistor and inductor, 7.5 ns into the first write at ss_cold. The
 retention deck uses trapezoidal integration, which runs through.
+
+Preamplifier outputs between reads
+----------------------------------
+With PAE low, an idle preamplifier's outputs floated at about 1.52 V, above VDD, pumped by the
+bitline swing of the previous read, and decayed by about 7 mV/ns at ff_hot. They dragged the idle
+bitline through the input pair's overlap and carried the last decision into the next read. Two
+PMOS resets of 0.3/0.13 um now hold both outputs at VDD while PAE is low. The precharge dummy was
+widened from 0.6 to 0.8 um to match, and the cross-coupled load was narrowed from 1 to 0.75 um,
+because the gain at ss_cold rose to 3.32 once the outputs no longer started from the opposite
+decision. Kickback is then 2.9 to 6.4 mV over the five corners, and read energy rises from 8.43
+to 9.19 pJ at tt, since the resets recharge 32 outputs on every read. Neutralising PMOS dummies on
+the latch's inputs were tried for the latch's SAE term and over-cancelled it about threefold
+(14.7 mV at ss_cold), and a slower SAE_N edge moved the same charge and barely lowered the peak.
+
+Kickback against the half-cycle read at ss_cold
+-----------------------------------------------
+The lead of PAE before the release that the kickback needs costs the read time that ss_cold does
+not have. With the release chain at l = 1.6 um the timer releases 4.83 ns after RD at ss_cold and
+fires SAE at 7.82 ns, so SDATA settles about 9.1 ns after RD, close to the sequencer's sample at
+the falling edge. Under supply bounce at ss_cold 8 of the 32 reads of macro_bounce returned the
+previous word (128 bit errors), each a word whose SDATA had not yet changed at the sample. With the
+chain at l = 1.3 um the release comes at 3.54 ns, but the preamplifier, whose outputs now start at
+VDD, has not settled and the kickback grows to 22 to 28 mV. The chain stays at 1.6 um, and
+bounce_bit_errors stays open. A fix needs either a faster-settling preamplifier turn-on at ss_cold
+or a release that is timed from the preamplifier's own settling rather than from a fixed chain.
