@@ -39,15 +39,16 @@ in signoff/pending.
      - The diode loads and the gain stay. The output common mode sits one PMOS gate-source voltage
        below VDD, and the latch's first stage is a PMOS pair with a clocked PMOS tail, whose gate
        drive follows the loads' at every corner and through bounce.
-     - bench sa_decision (preamp_gain, preamp_cm_below_vdd_mv, decision_ns at ss_cold and
-       1.03 V), row access_time
+     - bench sa_decision (preamp_gain, preamp_cm_below_vdd_mv and decision_ns at vdd - 0.05 V,
+       which is 1.03 V at ss_cold, with rows preamp_gain_low, preamp_gain_high and
+       decision_time), row access_time
    * - DR4
      - At sf, 0 C, VDD 1.03 V and VDDH 2.75 V the hv pull-down of the level shifter has about
        0.23 V of gate drive against a fast hv PMOS, so a shifter sized at sf_hot does not flip.
      - major
      - The skewed corners are sf_cold and fs_hot, and wwl_driver is sized at sf_cold with the
        bounce's low edge.
-     - bench wwl_driver (flip and rise at every corner and at 1.03 V), every macro row at sf_cold
+     - bench wwl_driver_edges (rise_delay_ns at the bounce's low edge at every corner, row wwl_rise), every macro row at sf_cold
    * - DR5
      - With a 26 ns bounce period and a 20 ns clock, rising bounce edges land only at even
        nanoseconds of the cycle, so an instant such as SAE sees one edge direction only.
@@ -69,7 +70,7 @@ in signoff/pending.
      - MS is kept as small as the read current allows and SN carries a MIM capacitor that does not
        tunnel. Gate and write-device leakage were measured at ff_hot before the capacitor was
        chosen.
-     - bench gc_leakage (gate_leak_pa, write_leak_pa, droop_mv_per_us), row retention_20us
+     - bench gc_cell_leakage (storage_gate_leak_pa, write_device_leak_pa, droop_mv_per_us), row retention_20us
    * - DR8
      - The planned sizing gives 4.3 mV offset sigma at a gain of 2.5. A sigma from 30 seeds has a
        standard error of 13%, so the fixed draw fails about one time in eight. Samples without
@@ -90,7 +91,8 @@ in signoff/pending.
      - major
      - The first macro run is timed at ss_cold before anything else is added, saves only the
        nodes it measures, and the macro benches set ``minutes`` to 40.
-     - CPU time of macro_bounce at ss_cold, stated in the README
+     - CPU time of macro_bounce at ss_cold, stated in the README (24.8 CPU minutes, over the
+       15 minutes aimed at)
    * - DR11
      - The replica's own precharge, started by the timer a margin after SAE, recharges the
        replica bitline too. SAE then falls near 5 ns while RD is still high, PRE_N releases again
