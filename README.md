@@ -31,7 +31,54 @@ sense instant. A synthesisable sequencer runs accesses and refreshes every word 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 98db631
+(`signoff run signoff/daylong.toml`, all five locked corners), on the schematic with estimated
+wire loads. No block is drawn yet, so no figure is extracted, and the real-number model is not
+built, so no figure comes from it.
+
+| row | limit | result | worst corner | source |
+|---|---|---|---|---|
+| typical_bit_errors, macro_typical (whole macro, co-simulated sequencer, no bounce) | 0 bits | 0 bits | tt | schematic |
+| typical_bits_read | at least 512 | 512 | tt | schematic |
+| bounce_bit_errors, macro_bounce (100 mV p-p bounce through 1 ohm and 1 nH) | 0 bits | 0 at tt, ff_hot, sf_cold and fs_hot, **120 at ss_cold (open)** | ss_cold | schematic |
+| bounce_bits_read | at least 512 | 512 at every corner | all | schematic |
+| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.29 to 3.65 ns | ss_cold, 0 C | schematic |
+| offset_sigma, sa_offset (bisection, 30 seeds a corner) | at most 5 mV | 3.16 to 3.79 mV | fs_hot | schematic |
+| offset_sigma_stretch | at most 2.5 mV | 3.79 mV, missed (stretch) | fs_hot | schematic |
+| kickback, kickback (active against idle sense amplifier) | at most 10 mV | 2.90 to 6.40 mV | ss_cold | schematic |
+| retention_20us, retention (one column, clock stopped) | 0 reads | 0 | all | schematic |
+| retention_100us_stretch | 0 reads | 0, met (stretch) | all | schematic |
+| read_energy, read_energy (16-bit read of 16'hAAAA) | at most 10 pJ | 9.19 pJ | tt | schematic |
+| model_access_agreement | at most 20% | not built (open) | | model |
+| sequencer bench, reset test and flow rows | | not built (open) | | |
+
+The same run printed these design figures, which the project's own rows in signoff/daylong.toml
+hold to the plan's first-cut targets:
+
+| figure | bench | result |
+|---|---|---|
+| read current at SN 0.8 V (at least 20 uA) | gc_cell_leakage | 25.7 uA at ss_cold to 68.1 uA at ff_hot |
+| storage-gate tunnelling, write-device leakage, SN droop at ff_hot | gc_cell_leakage | 144 pA, 2.9 pA, 8.5 mV/us |
+| SN droop of a held one over 20 us | retention | 127 mV at ff_hot, 17 mV at tt |
+| WWL rise, WWLEN at 50% to WWL at 90% (at most 2 ns) | wwl_driver_edges | 0.44 to 0.88 ns |
+| WBL rise (at most 1 ns) | write_driver_edges | 0.12 to 0.32 ns |
+| preamplifier gain at vdd - 0.05 V (2 to 3) | sa_decision | 2.07 (fs_hot) to 2.94 (ss_cold) |
+| preamplifier output common mode below VDD at ss_cold, 1.03 V | sa_decision | 538 mV |
+| latch decision, 20 mV input (at most 1.5 ns) | sa_decision | 0.64 to 1.23 ns |
+| precharge time constant on 110 fF (at most 0.3 ns) | sa_decision | 0.13 to 0.21 ns |
+| kickback residual at the precharge release | kickback | 1.3 to 3.2 mV |
+| VREF dip at SAE, 16 sense amplifiers on 10.8 pF | read_access | 11.3 to 22.7 mV, against the plan's 5 mV aim |
+| SAE pulses for two reads (exactly 2) | read_timer | 2 at every corner |
+
+bounce_bit_errors is open at ss_cold. The read timer releases the precharge 4.8 ns after RD there,
+because the preamplifier must settle under the precharge to keep the kickback under its limit,
+and eight of the 32 reads then settle after the sequencer's sample at the falling edge. The design
+notes give the figures of that trade-off. Every open item, with its reason, is in signoff/pending.
+
+The whole-macro runs are the longest. macro_bounce at ss_cold took 24.8 CPU minutes in its first
+timed run (signoff sim, with three other simulations running) and macro_typical at tt 18.0 CPU
+minutes, both over the 15 minutes aimed at, so the macro benches set `minutes` to 40. The whole CI
+run took 29.7 minutes of wall time and 221 CPU minutes on 8 cores.
 
 ## Using it
 
