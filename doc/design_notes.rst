@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from the
-schematic unless stated.
+Each entry is a failure met while designing, with its cause and the fix. Figures are from signoff
+sim runs of the bench named in the entry, on the schematic, or from direct ngspice runs of that
+bench's netlist where the entry says so.
 
 Storage node at the operating point
 -----------------------------------
