@@ -127,3 +127,11 @@ chain at l = 1.3 um the release comes at 3.54 ns, but the preamplifier, whose ou
 VDD, has not settled and the kickback grows to 22 to 28 mV. The chain stays at 1.6 um, and
 bounce_bit_errors stays open. A fix needs either a faster-settling preamplifier turn-on at ss_cold
 or a release that is timed from the preamplifier's own settling rather than from a fixed chain.
+
+A second attempt ran in a scratch copy, with the preamplifier's tail switch widened from 0.5 to
+0.8 um (about 1.6 times the current), the release chain at l = 1.2 um and the PAE hold chain at
+0.8 um. The timer then released 3.16 ns after RD at ss_cold and fired SAE at 6.14 ns, but the
+kickback bench read 21.3 mV at ss_cold, 13.8 mV at tt and 6.3 mV at ff_hot, with 9.7 mV already at
+the release at ss_cold. More tail current alone does not settle the turn-on fast enough, since the
+outputs, held at VDD by their resets while PAE is low, must swing about half a volt. This attempt
+was not kept.
