@@ -76,8 +76,8 @@ half the supply.
 
 Simulation time of the whole macro
 ----------------------------------
-The first whole-macro run at tt, with gear integration, reltol 1e-4 and steps capped at 200 ps,
-had not finished after 28 CPU minutes, against 15 allowed. 200 ns of it took 169 s, 148 s of it
+The first whole-macro run at tt (macro_typical), with gear integration, reltol 1e-4 and steps capped at 200 ps,
+had not finished after 28 CPU minutes, against 15 allowed. In direct ngspice runs of its netlist, 200 ns took 169 s, 148 s of it
 in device evaluation, with 35% of the timepoints rejected. Trapezoidal integration, KLU, the
 default reltol of 1e-3 and a 1 ns step cap cut those 200 ns to 117 s.
 
@@ -135,3 +135,15 @@ kickback bench read 21.3 mV at ss_cold, 13.8 mV at tt and 6.3 mV at ff_hot, with
 the release at ss_cold. More tail current alone does not settle the turn-on fast enough, since the
 outputs, held at VDD by their resets while PAE is low, must swing about half a volt. This attempt
 was not kept.
+
+Build and bench plumbing
+------------------------
+- sense_amp.spice carries its sub-blocks, but its make rule depended only on its own schematic, so
+  a change to sa_preamp.sch did not reach the netlist. Every leaf's netlist now depends on every
+  schematic in xschem/.
+- The offset command bench runs ngspice in its own folder, where no .spiceinit loaded the kit's
+  OSDI models ('Unknown model type pspnqs103va'). measure/offset.py writes one there.
+- The co-simulation smoke deck stopped on done at 0.5 V, before done crossed half the supply, so
+  the last strobe was lost. It stops at 0.9 V.
+- The column benches at a 10 ps step took about 130 s a run (read_access at tt); 50 ps gave the same
+  access time within 5 ps in 41 s, from a direct ngspice run of the bench's netlist.

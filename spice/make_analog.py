@@ -5,6 +5,19 @@ from pathlib import Path
 WORDS = range(16)
 BITS = range(16)
 
+# wordline and timer-line wires: 16 columns at about 5 um pitch make 80 um of Metal3,
+# about 0.15 fF/um with the crossing bitlines
+WIRE_LOAD = "12f"
+TIMER_LINES = ("pae", "pre_n", "sae", "wle", "VREF")
+
+
+def timer_wires():
+    return [f"xwire_{line.lower()} {line} VSS cparasitic C={WIRE_LOAD}" for line in TIMER_LINES]
+
+
+def vref_decoupling():
+    return [f"xvref_dec{index} VREF VSS cap_cmim w=40u l=40u" for index in range(3)]
+
 
 def bus(name, indices):
     return " ".join(f"{name}{index}" for index in indices)
@@ -49,25 +62,14 @@ def analog_netlist():
         "* wordline wires: 16 columns at about 5 um pitch make 80 um of Metal3, about 0.15 fF/um",
         "* with the crossing bitlines, so 12 fF on each wordline",
     ]
-    lines += [f"xwire_wwl{word} wwl{word} VSS cparasitic C=12f" for word in WORDS]
-    lines += [f"xwire_rwl{word} rwl{word} VSS cparasitic C=12f" for word in WORDS]
-    lines += [
-        "",
-        "* timer lines run the width of the array beside the sense amplifiers",
-        "xwire_pae pae VSS cparasitic C=12f",
-        "xwire_pre_n pre_n VSS cparasitic C=12f",
-        "xwire_sae sae VSS cparasitic C=12f",
-        "xwire_wle wle VSS cparasitic C=12f",
-        "xwire_vref VREF VSS cparasitic C=12f",
-        "",
-        "* VREF decoupling, 10.8 pF, sized so that 16 preamplifier inputs dip it by less than 5 mV",
-        "xvref_dec0 VREF VSS cap_cmim w=40u l=40u",
-        "xvref_dec1 VREF VSS cap_cmim w=40u l=40u",
-        "xvref_dec2 VREF VSS cap_cmim w=40u l=40u",
-        "",
-        ".ends daylong_analog",
-        "",
-    ]
+    lines += [f"xwire_wwl{word} wwl{word} VSS cparasitic C={WIRE_LOAD}" for word in WORDS]
+    lines += [f"xwire_rwl{word} rwl{word} VSS cparasitic C={WIRE_LOAD}" for word in WORDS]
+    lines += ["", "* timer lines run the width of the array beside the sense amplifiers"]
+    lines += timer_wires()
+    lines += ["", "* VREF decoupling, 10.8 pF; the read_access bench finds a dip of 11 to 23 mV at SAE,",
+              "* more than the 5 mV it was sized for"]
+    lines += vref_decoupling()
+    lines += ["", ".ends daylong_analog", ""]
     return "\n".join(lines)
 
 

@@ -103,7 +103,7 @@ PDK_ROOT (default /opt/pdk).
 | xschem/ | leaf schematics: gc_cell, wwl_driver, write_driver, rbl_precharge, sa_preamp, sa_latch, sense_amp, read_timer |
 | spice/ | column.spice and daylong_analog.spice, typed out by make_column.py and make_analog.py |
 | rtl/ | daylong_sequencer.sv and the co-simulation wrapper daylong_cosim.sv with the macro benches' stimulus |
-| benches/ | ngspice decks; macro_rig.inc is typed out by make_macro.py |
+| benches/ | ngspice decks; macro_rig.inc and column_rig.inc are typed out by make_macro.py and make_rig.py |
 | measure/ | offset bisection, bit-error counting and energy integration, with tests in tests/ |
 | signoff/ | daylong.toml, the locked limits and the pending list |
 | doc/ | design review, design notes |
