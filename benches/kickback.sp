@@ -32,7 +32,7 @@ xseq_in sdata_seq sdata vdd_pin 0 sg13g2_buf_1
 * the same column with its sense amplifier idle: PAE and SAE held low, PRE_N and the wordlines shared
 xidle wwl0 wwl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl0 rwl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wdata_buf pre_n 0 0 vref sdata_idle vdd_pin 0 column
++ wdata_buf pre_n 0 0 vref sdata_idle vdd_pin vdd_pin 0 column
 xseq_in_idle sdata_idle_seq sdata_idle vdd_pin 0 sg13g2_buf_1
 
 .save v(xrig.xcol.rbl) v(xidle.rbl) v(pre_n) v(vdd_pin) v(sdata)

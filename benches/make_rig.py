@@ -40,11 +40,11 @@ def rig():
         "",
         f"xcol wwl0 wwl1 {IDLE_ROWS}",
         f"+ rwl0 rwl1 {IDLE_ROWS}",
-        "+ wdata_buf pre_n pae sae VREF SDATA VDD VSS column",
+        "+ wdata_buf pre_n pae sae VREF SDATA VDD VDD VSS column",
         "",
         "* the other 15 columns' sense amplifiers, each on an idle 80 fF bitline",
     ]
-    lines += [f"xload{column} rbl_load{column} VREF pre_n pae sae sdata_load{column} VDD VSS sense_amp"
+    lines += [f"xload{column} rbl_load{column} VREF pre_n pae sae sdata_load{column} VDD VDD VSS sense_amp"
               for column in OTHER_COLUMNS]
     lines += [f"xrbl_load{column} rbl_load{column} VSS cparasitic C=80f" for column in OTHER_COLUMNS]
     lines += ["", "* the other 15 cells on each driven row, as gate loads of its wordlines"]

@@ -33,7 +33,13 @@ xmacro wwlen0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 wdata1 0 wdata3 0 wdata5 0 wdata7 0 wdata9 0 wdata11 0 wdata13 0 wdata15
 + rd vref
 + sdata0 sdata1 sdata2 sdata3 sdata4 sdata5 sdata6 sdata7 sdata8 sdata9 sdata10 sdata11 sdata12 sdata13 sdata14 sdata15
-+ vdd_pin vddh_pin 0 daylong_analog
++ vddc vddp vddt vddw vddh_pin 0 daylong_analog_metered
+
+* ammeters on the macro's block supplies, joined to the core supply pin
+vvddc vddc vdd_pin 0
+vvddp vddp vdd_pin 0
+vvddt vddt vdd_pin 0
+vvddw vddw vdd_pin 0
 
 * sequencer input cells
 xseq_in0 sdata_seq0 sdata0 vdd_pin 0 sg13g2_buf_1
@@ -54,6 +60,7 @@ xseq_in14 sdata_seq14 sdata14 vdd_pin 0 sg13g2_buf_1
 xseq_in15 sdata_seq15 sdata15 vdd_pin 0 sg13g2_buf_1
 
 .save v(vdd_pin) i(vvdd) v(vddh_pin) i(vvddh) v(vref) i(vvref) v(sdata0) v(sdata1)
++ i(vvddc) i(vvddp) i(vvddt) i(vvddw) v(xmacro.pae) v(xmacro.pre_n)
 .tran 50p 65n
 
 .control
@@ -61,6 +68,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata read_energy.txt v(vdd_pin) i(vvdd) v(vddh_pin) i(vvddh) v(vref) i(vvref)
++ i(vvddc) i(vvddp) i(vvddt) i(vvddw) v(xmacro.pae) v(xmacro.pre_n)
 
 * the read must return the word written
 meas tran bit0 find v(sdata0) at=64n

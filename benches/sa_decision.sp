@@ -34,7 +34,7 @@ rsae saesrc saein 100
 xbsae saebuf saein vdd 0 sg13g2_buf_4
 rsaew saebuf sae 10
 
-xdut rbl vref pre_n pae sae sdata vdd 0 sense_amp
+xdut rbl vref pre_n pae sae sdata vdd vdd 0 sense_amp
 xload sdataout sdata vdd 0 sg13g2_buf_1
 
 * start with sdata high so that the first decision is a real transition

@@ -33,7 +33,7 @@ vsae saesrc 0 pulse(0 {vdd} 5.2n 0.15n 0.15n 20n 40n)
 rsae saesrc saein 100
 xbsae sae saein vdd 0 sg13g2_buf_4
 
-xdut rbl vref pre_n pae sae sdata vdd 0 sense_amp
+xdut rbl vref pre_n pae sae sdata vdd vdd 0 sense_amp
 xload sdataout sdata vdd 0 sg13g2_buf_1
 
 * sdata starts low; a decision near the threshold takes up to about 2 ns, so it is read 4 ns after the strobe

@@ -14,10 +14,10 @@ def column_netlist():
 
 .subckt column {write_wordlines}
 + {read_wordlines}
-+ WDATA PRE_N PAE SAE VREF SDATA VDD VSS
++ WDATA PRE_N PAE SAE VREF SDATA VDD VDDP VSS
 
 xwrite WDATA WBL VDD VSS write_driver
-xsense RBL VREF PRE_N PAE SAE SDATA VDD VSS sense_amp
+xsense RBL VREF PRE_N PAE SAE SDATA VDD VDDP VSS sense_amp
 
 {cells}
 

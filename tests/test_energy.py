@@ -50,3 +50,58 @@ def test_missing_column_or_file_fails(tmp_path):
     assert energy.main([str(TABLE), "--start-ns", "0", "--stop-ns", "10", "--supply", "x:vdd_pin:vnone"]) == 1
     assert energy.main([str(tmp_path / "absent.txt"), "--start-ns", "0", "--stop-ns", "10",
                         "--supply", "vdd:vdd_pin:vvdd"]) == 1
+
+
+GATED = CASES / "energy_gated.txt"
+
+
+def test_gated_part_splits_the_supply():
+    table = read_table(GATED)
+    high = energy.gated_energy(table, "vdd_pin", "vvdd", "pae", 0, 30e-9)
+    low = energy.gated_energy(table, "vdd_pin", "vvdd", "!pae", 0, 30e-9)
+    # 3 ns of 1 mA at 1.2 V between the interpolated crossings at 12.5 and 15.5 ns
+    assert high == pytest.approx(3.6e-12, rel=1e-6)
+    assert low == pytest.approx(8.4e-12, rel=1e-6)
+    assert high + low == pytest.approx(energy.supply_energy(table, "vdd_pin", "vvdd", 0, 30e-9), rel=1e-9)
+
+
+def test_gated_part_follows_the_window():
+    table = read_table(GATED)
+    assert energy.gated_energy(table, "vdd_pin", "vvdd", "pae", 14e-9, 30e-9) == pytest.approx(1.8e-12, rel=1e-6)
+    assert energy.gated_energy(table, "vdd_pin", "vvdd", "pae", 0, 12e-9) == 0
+
+
+def test_reference_charge(capsys):
+    status = energy.main([str(GATED), "--start-ns", "0", "--stop-ns", "30", "--supply", "vdd:vdd_pin:vvdd",
+                          "--part", "tails:vdd_pin:vvdd:pae", "--part", "resets:vdd_pin:vvdd:!pae",
+                          "--charge", "vref:vvref"])
+    out = capsys.readouterr().out
+    assert status == 0
+    assert "part_tails_pj = 3.6000" in out
+    assert "part_resets_pj = 8.4000" in out
+    assert "charge_vref_fc = 12.00" in out
+    assert "energy_pj = 12.0000" in out
+
+
+def test_missing_gate_fails():
+    assert energy.main([str(GATED), "--start-ns", "0", "--stop-ns", "30", "--supply", "vdd:vdd_pin:vvdd",
+                        "--part", "tails:vdd_pin:vvdd:sae"]) == 1
+
+
+def test_garbled_part_is_refused():
+    with pytest.raises(SystemExit):
+        energy.main([str(GATED), "--start-ns", "0", "--stop-ns", "30", "--supply", "vdd:vdd_pin:vvdd",
+                     "--part", "tails:vdd_pin"])
+    with pytest.raises(SystemExit):
+        energy.main([str(GATED), "--start-ns", "0", "--stop-ns", "30", "--supply", "vdd:vdd_pin:vvdd",
+                     "--part", "tails:vdd_pin:vvdd:!"])
+    with pytest.raises(SystemExit):
+        energy.main([str(GATED), "--start-ns", "0", "--stop-ns", "30", "--supply", "vdd:vdd_pin:vvdd",
+                     "--part", "tails:vdd_pin:vvdd:pae:sae"])
+
+
+def test_part_without_gate_takes_the_window(capsys):
+    status = energy.main([str(GATED), "--start-ns", "0", "--stop-ns", "30", "--supply", "vdd:vdd_pin:vvdd",
+                          "--part", "whole:vdd_pin:vvdd"])
+    assert status == 0
+    assert "part_whole_pj = 12.0000" in capsys.readouterr().out

@@ -5,6 +5,7 @@ K {}
 V {}
 S {}
 E {}
+T {preamplifier on its own supply pin, so the read energy can be split by block} -200 200 0 0 0.2 0.2 {}
 T {preamplifier outputs: OUTP follows RBL, so RBL below VREF drives the latch's INP low and sets SDATA} -200 160 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -500 -200 0 0 {name=p1 lab=RBL}
 C {devices/ipin.sym} -500 -160 0 0 {name=p2 lab=VREF}
@@ -13,7 +14,8 @@ C {devices/ipin.sym} -500 -80 0 0 {name=p4 lab=PAE}
 C {devices/ipin.sym} -500 -40 0 0 {name=p5 lab=SAE}
 C {devices/opin.sym} -500 0 0 0 {name=p6 lab=SDATA}
 C {devices/iopin.sym} -500 40 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -500 80 0 0 {name=p8 lab=VSS}
+C {devices/iopin.sym} -500 80 0 0 {name=p9 lab=VDDP}
+C {devices/iopin.sym} -500 120 0 0 {name=p8 lab=VSS}
 C {rbl_precharge.sym} -200 -160 0 0 {name=xprecharge}
 C {devices/lab_pin.sym} -280 -180 0 0 {name=l1 lab=PRE_N}
 C {devices/lab_pin.sym} -120 -180 0 0 {name=l2 lab=RBL}
@@ -25,7 +27,7 @@ C {devices/lab_pin.sym} -280 20 0 0 {name=l5 lab=VREF}
 C {devices/lab_pin.sym} -280 40 0 0 {name=l6 lab=PAE}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l7 lab=OUTP}
 C {devices/lab_pin.sym} -120 20 0 0 {name=l8 lab=OUTN}
-C {devices/lab_pin.sym} -120 40 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} -120 40 0 0 {name=l9 lab=VDDP}
 C {devices/lab_pin.sym} -120 60 0 0 {name=l10 lab=VSS}
 C {sa_latch.sym} 200 60 0 0 {name=xlatch}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l11 lab=OUTP}

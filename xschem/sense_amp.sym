@@ -30,8 +30,11 @@ L 4 60 -40 80 -40 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=VDD dir=inout}
 T {VDD} 55 -46 0 1 0.2 0.2 {}
 L 4 60 -20 80 -20 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=VSS dir=inout}
-T {VSS} 55 -26 0 1 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=VDDP dir=inout}
+T {VDDP} 55 -26 0 1 0.2 0.2 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VSS dir=inout}
+T {VSS} 55 -6 0 1 0.2 0.2 {}
 L 4 -60 -80 60 -80 {}
 L 4 60 -80 60 40 {}
 L 4 60 40 -60 40 {}

@@ -35,3 +35,10 @@ if __name__ == "__main__":
     bit_table("bits_unfinished.txt", [(0xAAAA, 0xAAAA)], done=False)
     write("energy_square.txt", ["time", "v(vdd_pin)", "i(vvdd)", "v(vddh_pin)", "i(vvddh)"],
           [[t * 1e-9, 1.2, -1e-3 if 10 <= t < 20 else 0.0, 2.5, -2e-4] for t in range(31)])
+
+    # the same 1 mA supply pulse with a gate high from 12.5 to 15.5 ns, crossings between points,
+    # and 2 uA drawn from a reference from 12 to 17 ns
+    gate = {13: 1.2, 14: 1.2, 15: 1.2}
+    write("energy_gated.txt", ["time", "v(vdd_pin)", "i(vvdd)", "v(pae)", "i(vvref)"],
+          [[t * 1e-9, 1.2, -1e-3 if 10 <= t < 20 else 0.0, gate.get(t, 0.0), -2e-6 if 12 <= t <= 17 else 0.0]
+           for t in range(31)])
