@@ -26,8 +26,8 @@ aseq [d_clk d_rst_n d_sdata15 d_sdata14 d_sdata13 d_sdata12 d_sdata11 d_sdata10 
 + d_wdata15 d_wdata14 d_wdata13 d_wdata12 d_wdata11 d_wdata10 d_wdata9 d_wdata8
 + d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0
 + d_rd d_ready
-+ d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8
-+ d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
++ d_seen15 d_seen14 d_seen13 d_seen12 d_seen11 d_seen10 d_seen9 d_seen8
++ d_seen7 d_seen6 d_seen5 d_seen4 d_seen3 d_seen2 d_seen1 d_seen0
 + d_expect15 d_expect14 d_expect13 d_expect12 d_expect11 d_expect10 d_expect9 d_expect8
 + d_expect7 d_expect6 d_expect5 d_expect4 d_expect3 d_expect2 d_expect1 d_expect0
 + d_check d_done] null sequencer

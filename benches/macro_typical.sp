@@ -12,8 +12,8 @@ lvdd vdd_mid vdd_pin 1n
 * 2,100-transistor run within its time budget
 .option reltol=1e-3 klu method=trap
 .save v(vdd_pin) v(clk) v(done) v(check) v(ready)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(seen0) v(seen1) v(seen2) v(seen3) v(seen4) v(seen5) v(seen6) v(seen7)
++ v(seen8) v(seen9) v(seen10) v(seen11) v(seen12) v(seen13) v(seen14) v(seen15)
 + v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
 + v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
 
@@ -24,8 +24,8 @@ rusage totaltime
 set wr_singlescale
 set wr_vecnames
 wrdata macro_monitor.txt v(check) v(done)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(seen0) v(seen1) v(seen2) v(seen3) v(seen4) v(seen5) v(seen6) v(seen7)
++ v(seen8) v(seen9) v(seen10) v(seen11) v(seen12) v(seen13) v(seen14) v(seen15)
 + v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7)
 + v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15)
 meas tran done_t when v(done)=0.5 rise=1

@@ -30,13 +30,13 @@ def rig():
     inputs = f"d_clk d_rst_n {high_first('sdata', BITS)}"
     outputs = " ".join([
         high_first("wwlen", WORDS), high_first("rwlen", WORDS), high_first("wdata", BITS),
-        "d_rd d_ready", high_first("dout", BITS), high_first("expect", BITS), "d_check d_done",
+        "d_rd d_ready", high_first("seen", BITS), high_first("expect", BITS), "d_check d_done",
     ])
     controls = " ".join([high_first("wwlen", WORDS), high_first("rwlen", WORDS), high_first("wdata", BITS), "d_rd"])
     control_nodes = " ".join([high_first("wwlen", WORDS, "c_"), high_first("rwlen", WORDS, "c_"),
                               high_first("wdata", BITS, "c_"), "c_rd"])
-    monitors = " ".join([high_first("dout", BITS), high_first("expect", BITS), "d_check d_done d_ready"])
-    monitor_nodes = " ".join([high_first("dout", BITS, ""), high_first("expect", BITS, ""), "check done ready"])
+    monitors = " ".join([high_first("seen", BITS), high_first("expect", BITS), "d_check d_done d_ready"])
+    monitor_nodes = " ".join([high_first("seen", BITS, ""), high_first("expect", BITS, ""), "check done ready"])
 
     lines = [
         "* co-simulated sequencer and stimulus around the analog macro",

@@ -50,7 +50,7 @@ meas tran wle_off_s trig v(rd) val=$&half rise=1 targ v(wle) val=$&half fall=1
 meas tran pre_fall_t when v(pre_n)=$&half fall=1
 meas tran pae_fall_t when v(pae)=$&half fall=1
 meas tran sae_fall_t when v(sae)=$&half fall=1
-meas tran rd_fall_t when v(rd)=$&half fall=1
+meas tran pae_off_s trig v(rd) val=$&half rise=1 targ v(pae) val=$&half fall=1
 
 let pae_ns = pae_s*1e9
 let release_ns = release_s*1e9
@@ -59,7 +59,7 @@ let restore_ns = restore_s*1e9
 let wle_off_ns = wle_off_s*1e9
 let margin_ns = (restore_s - sae_s)*1e9
 let pae_off_after_pre_ns = (pae_fall_t - pre_fall_t)*1e9
-let sae_off_after_rd_ns = (sae_fall_t - rd_fall_t)*1e9
+let pae_off_ns = pae_off_s*1e9
 
 * count rising crossings of half supply over both cycles
 let n = length(v(sae))
@@ -77,7 +77,7 @@ echo restore_ns = $&restore_ns
 echo wle_off_ns = $&wle_off_ns
 echo margin_ns = $&margin_ns
 echo pae_off_after_pre_ns = $&pae_off_after_pre_ns
-echo sae_off_after_rd_ns = $&sae_off_after_rd_ns
+echo pae_off_ns = $&pae_off_ns
 echo sae_pulses = $&sae_pulses
 echo pre_pulses = $&pre_pulses
 .endc

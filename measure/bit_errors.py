@@ -1,8 +1,9 @@
 """Counts read bit errors of a macro run from its monitor table.
 
-The co-simulated stimulus raises `check` for one clock cycle after each read of the
-pattern has loaded DOUT, with the word it expects on `expect0` to `expect15`.  Every
-bit is sampled at the middle of each check pulse.
+The co-simulated stimulus raises `check` for half a clock cycle after each read has
+loaded DOUT and in the write-back cycle of each refresh, with the word under check
+(DOUT, or the refresh's WDATA) on `seen0` to `seen15` and the word it expects on
+`expect0` to `expect15`.  Every bit is sampled at the middle of each check pulse.
 """
 
 import argparse
@@ -47,7 +48,7 @@ def count(table, high=1.0, bits=BITS):
         fall = next((edge for edge in falls if edge > rise), time[-1])
         middle = (rise + fall) / 2
         for bit in range(bits):
-            read = logic_level(table.value_at(f"dout{bit}", middle), high, f"dout{bit}", middle)
+            read = logic_level(table.value_at(f"seen{bit}", middle), high, f"seen{bit}", middle)
             expected = logic_level(table.value_at(f"expect{bit}", middle), high, f"expect{bit}", middle)
             errors += read != expected
         strobes += 1
@@ -58,7 +59,7 @@ def count(table, high=1.0, bits=BITS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("table", help="wrdata table with check, done, dout* and expect*")
+    parser.add_argument("table", help="wrdata table with check, done, seen* and expect*")
     parser.add_argument("--high", type=float, default=1.0, help="monitor logic high in volts")
     args = parser.parse_args(argv)
     try:

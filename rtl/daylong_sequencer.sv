@@ -44,7 +44,6 @@ module daylong_sequencer (
     logic       awake;
     logic [4:0] interval_count;
     logic [3:0] refresh_address;
-    logic [15:0] refresh_data;
     logic       refresh_due;
 
     assign refresh_due = (interval_count == 5'(REFRESH_PERIOD - 1));
@@ -96,11 +95,16 @@ module daylong_sequencer (
         end
     end
 
-    // read wordline enables and write data, held for the whole cycle
+    // read wordline enables, write data and read data, at the rising edge.
+    // The read timer ends its read well inside the cycle, and the sense
+    // amplifier's output latch holds SDATA until the next SAE, so SDATA is
+    // sampled at the rising edge that ends the read cycle: into DOUT after a
+    // read, and straight into the write data of the refresh's write-back.
     always_ff @(posedge clk or negedge reset_n_sync) begin
         if (!reset_n_sync) begin
             rwlen <= '0;
             wdata <= '0;
+            dout  <= '0;
         end else begin
             if (next_operation == READ || next_operation == REFRESH_READ)
                 rwlen <= 16'(1) << next_address;
@@ -110,20 +114,10 @@ module daylong_sequencer (
             if (next_operation == WRITE)
                 wdata <= din;
             else if (next_operation == REFRESH_WRITE)
-                wdata <= refresh_data;
-        end
-    end
+                wdata <= sdata;
 
-    // sense data at the falling edge of a read cycle
-    always_ff @(negedge clk or negedge reset_n_sync) begin
-        if (!reset_n_sync) begin
-            dout         <= '0;
-            refresh_data <= '0;
-        end else begin
             if (operation == READ)
                 dout <= sdata;
-            if (operation == REFRESH_READ)
-                refresh_data <= sdata;
         end
     end
 

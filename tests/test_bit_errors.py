@@ -36,13 +36,13 @@ def test_unfinished_run_still_counts_what_was_read():
 def test_a_level_between_rails_is_undecided(tmp_path):
     lines = (CASES / "bits_clean.txt").read_text().splitlines()
     header = lines[0].split()
-    column = header.index("v(dout3)")
+    column = header.index("v(seen3)")
     rows = [line.split() for line in lines[1:]]
     for row in rows:
         row[column] = "0.5"
     garbled = tmp_path / "half.txt"
     garbled.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
-    with pytest.raises(WaveformError, match="dout3"):
+    with pytest.raises(WaveformError, match="seen3"):
         bit_errors.count(read_table(garbled))
 
 

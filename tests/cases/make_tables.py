@@ -11,8 +11,8 @@ def write(name, header, rows):
 
 
 def bit_table(name, reads, done=True):
-    """reads: list of (dout, expect) words; one 20 ns cycle each, check high from 10 to 30 ns."""
-    header = ["time", "v(check)", "v(done)"] + [f"v(dout{b})" for b in range(16)] + [f"v(expect{b})" for b in range(16)]
+    """reads: list of (seen, expect) words; one 20 ns cycle each, check high from 10 to 30 ns."""
+    header = ["time", "v(check)", "v(done)"] + [f"v(seen{b})" for b in range(16)] + [f"v(expect{b})" for b in range(16)]
     rows = []
     step = 1e-9
     total = 40 * (len(reads) + 1)
@@ -21,10 +21,10 @@ def bit_table(name, reads, done=True):
         cycle, phase = divmod(tick, 40)
         check = 1.0 if cycle < len(reads) and 10 <= phase < 30 else 0.0
         index = min(cycle, len(reads) - 1)
-        dout, expect = reads[index]
+        seen, expect = reads[index]
         finished = 1.0 if done and cycle >= len(reads) else 0.0
         rows.append([when, check, finished]
-                    + [float((dout >> b) & 1) for b in range(16)]
+                    + [float((seen >> b) & 1) for b in range(16)]
                     + [float((expect >> b) & 1) for b in range(16)])
     write(name, header, rows)
 
