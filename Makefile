@@ -51,3 +51,13 @@ build/seq/daylong_cosim.vvp: $(SEQ_SOURCES)
 
 macro: build
 	signoff sim signoff/daylong.toml macro_typical read_access --corner tt
+
+# sense amplifier drawn in Magic by its script; the GDS is written here, never committed
+.PHONY: layout
+
+build: layout
+
+layout: build/layout/sense_amp.gds
+
+build/layout/sense_amp.gds: layout/sense_amp.py
+	python3 layout/sense_amp.py build/layout
