@@ -38,7 +38,7 @@ xdut rbl vref pre_n pae sae sdata vdd vdd 0 sense_amp
 xload sdataout sdata vdd 0 sg13g2_buf_1
 
 * start with sdata high so that the first decision is a real transition
-.ic v(sdata)=1 v(xdut.xlatch.sdata_n)=0
+.ic v(sdata)=1
 
 .save v(vdd) v(rblsrc) v(rbl) v(vref) v(vrefdec) v(sdata) v(sae) v(saebuf) v(pae) v(paebuf) v(pre_n) v(prebuf) v(xdut.outp) v(xdut.outn)
 .tran 10p 62n

@@ -37,7 +37,7 @@ xdut rbl vref pre_n pae sae sdata vdd vdd 0 sense_amp
 xload sdataout sdata vdd 0 sg13g2_buf_1
 
 * sdata starts low; a decision near the threshold takes up to about 2 ns, so it is read 4 ns after the strobe
-.ic v(sdata)=0 v(xdut.xlatch.sdata_n)=1
+.ic v(sdata)=0
 .save v(sdata) v(vdd)
 .tran 10p 9.3n
 

@@ -204,23 +204,28 @@ for x in (dp_track, dn_track):
 vwire("m2", dp_track, 8.60, 12.80, 0.2)
 vwire("m2", dn_track, 8.60, 12.40, 0.2)
 
-# input pair, A B B A
+# input pair, A B B A between dummies
 pair_y = 13.50
-pair = [(0.34, True), 0.35, (0.38, True), 0.35, (0.38, True), 0.35, (0.38, True), 0.35, (0.34, True)]
-contacts, gates = row("p", MID - 1.61, pair_y, 0.6, pair)
-dp_ends, tails, dn_mid = contacts[0::4], contacts[1::2], contacts[2]
-a_gates, b_gates = [centre(g) for g in gates[0::3]], [centre(g) for g in gates[1:3]]
+pair = [(0.34, True), 0.35] + [(0.38, True), 0.35] * 5 + [(0.34, True)]
+contacts, gates = row("p", MID - 2.34, pair_y, 0.6, pair)
+dummy_ends, dp_ends, tails, dn_mid = contacts[0::6], contacts[1::4], contacts[2:5:2], contacts[3]
+dummy_gates = gates[0::5]
+a_gates, b_gates = [centre(g) for g in gates[1::3]], [centre(g) for g in gates[2:4]]
 for x in (*dp_ends, *tails, dn_mid):
     via1(x, pair_y + 0.3, m1="v")
-for x0 in (MID - 1.61 - 0.30 - 1.03, MID + 1.61 + 0.30):
-    contacts, gates = row("p", x0, pair_y, 0.6, [(0.34, True), 0.35, (0.34, True)])
-    pad(centre(gates[0]), 14.35)
-    hwire("m1", contacts[0] - 0.08, contacts[1] + 0.08, 14.35)
-    for x in contacts:
-        vwire("m1", x, pair_y + 0.02, 17.4)
+
+# dummies wholly on DP
+# tie each dummy's gate to DP too, since LVS drops a dummy only when its gate, drain and source share one net.
+# the right gate pad goes below the row to stay clear of the OUTP via.
+for x, inner, gate, y in zip(dummy_ends, dp_ends, map(centre, dummy_gates), (14.35, 13.25)):
+    via1(x, pair_y + 0.3, m1="v")
+    hwire("m2", min(x, inner) - 0.1, max(x, inner) + 0.1, pair_y + 0.3, 0.2)
+    pad(gate, y)
+    hwire("m1", min(x - 0.08, gate - 0.13), max(x + 0.08, gate + 0.13), y)
+    vwire("m1", x, min(y, pair_y + 0.3), max(y, pair_y + 0.3))
 for x in b_gates:
     pad(x, 13.25)
-outn_left = 2.60
+outn_left = 2.25
 hwire("m1", outn_left - 0.145, b_gates[1] + 0.13, 13.25)
 via1(outn_left, 13.25)
 for x in a_gates:
@@ -254,10 +259,10 @@ for x in (contacts[0], contacts[2]):
     vwire("m1", x, 16.58, 17.4)
 
 # SAE inverter
-contacts, gates = row("n", 0.70, 11.15, 0.5, [END, 0.13, END])
+contacts, gates = row("n", 0.60, 11.15, 0.5, [END, 0.13, END])
 vwire("m1", contacts[0], vss_rail, 11.17)
 inverter_gate = centre(gates[0])
-row("p", 0.70, 12.30, 1.0, [END, 0.13, END])
+row("p", 0.60, 12.30, 1.0, [END, 0.13, END])
 bridge(gates[0], 11.65, 12.30)
 pad(inverter_gate, 11.95, via=True, alone=True)
 vwire("m2", inverter_gate, 9.70, 11.95, 0.2)
@@ -356,28 +361,27 @@ def gate_contact(x, y):
     rect("pc", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-def dummy_finger(y0):
-    strips, gate_rows, top = fingers(y0, ["VSS", "VSS"], ["VSS"])
-    for _, y in strips:
-        rect("m1", left - 0.32, y - 0.08, left + 0.1, y + 0.08)
-    gate_contact(left - 0.24, gate_rows[0][1])
-    return strips, top
-
-
-dummy_low, top = dummy_finger(27.60)
-vwire("m1", left - 0.24, vss_rail, dummy_low[1][1] + 0.08)
-nets = ["T"]
-for finger in "AABBBBAAAABBBBAA":
+order = "AABBBBAAAABBBBAA"
+nets = ["T", "T"]
+for finger in order:
     nets.append("T" if nets[-1] != "T" else {"A": "N", "B": "P"}[finger])
-strips, gate_rows, top = fingers(top + 0.30, nets, "AABBBBAAAABBBBAA")
+nets.append("T")
+strips, gate_rows, top = fingers(27.60, nets, "D" + order + "D")
 track = {"T": MID, "N": outn, "P": outp}
 for net, y in strips:
     via1(track[net], y)
 vwire("m2", MID, 26.15, strips[-1][1], 0.2)
 vwire("m2", outn, 18.70, max(y for net, y in strips if net == "N"), 0.2)
 vwire("m2", outp, 18.70, max(y for net, y in strips if net == "P"), 0.2)
-for net, y in gate_rows:
+for net, y in gate_rows[1:-1]:
     gate_contact(left - 0.24 if net == "A" else right + 0.24, y)
+
+# dummies wholly on T, gates included
+for (_, strip), (_, gate), x in ((strips[0], gate_rows[0], left - 0.24), (strips[-1], gate_rows[-1], right + 0.24)):
+    gate_contact(x, gate)
+    hwire("m1", min(x, MID) - 0.08, max(x, MID) + 0.08, strip)
+    vwire("m1", x, min(strip - 0.08, gate - 0.13), max(strip + 0.08, gate + 0.13))
+
 a_rows = [y for net, y in gate_rows if net == "A"]
 b_rows = [y for net, y in gate_rows if net == "B"]
 rbl_via, vref_via = (left - 0.265, a_rows[-1] + 0.40), (right + 0.265, b_rows[-1] + 0.40)
@@ -385,10 +389,8 @@ vwire("m1", left - 0.24, a_rows[0] - 0.13, rbl_via[1] + 0.145)
 vwire("m1", right + 0.24, b_rows[0] - 0.13, vref_via[1] + 0.145)
 for x, y in (rbl_via, vref_via):
     via1(x, y, m1="v")
-dummy_high, top = dummy_finger(top + 0.30)
 vss_rail = rail("psd", "psc", top + 0.30)
 vss_rails.append(vss_rail)
-vwire("m1", left - 0.24, dummy_high[0][1] - 0.08, vss_rail)
 
 # outputs down to the latch
 hwire("m2", dp_ends[0] - 0.1, outn + 0.1, 18.70, 0.2)

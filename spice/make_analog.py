@@ -8,11 +8,16 @@ BITS = range(16)
 # wordline and timer-line wires: 16 columns at about 5 um pitch make 80 um of Metal3,
 # about 0.15 fF/um with the crossing bitlines
 WIRE_LOAD = "12f"
-TIMER_LINES = ("pae", "pre_n", "sae", "wle", "VREF")
+
+# the sense amplifier is drawn two columns wide, so the sense amplifiers sit in two
+# tiers of eight and their lines run the array's width twice
+SENSE_WIRE_LOAD = "24f"
+SENSE_LINES = ("pae", "pre_n", "sae", "VREF")
 
 
 def timer_wires():
-    return [f"xwire_{line.lower()} {line} VSS cparasitic C={WIRE_LOAD}" for line in TIMER_LINES]
+    wires = [f"xwire_{line.lower()} {line} VSS cparasitic C={SENSE_WIRE_LOAD}" for line in SENSE_LINES]
+    return wires + [f"xwire_wle wle VSS cparasitic C={WIRE_LOAD}"]
 
 
 def vref_decoupling():
