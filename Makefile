@@ -61,3 +61,49 @@ layout: build/layout/sense_amp.gds
 
 build/layout/sense_amp.gds: layout/sense_amp.py
 	python3 layout/sense_amp.py build/layout
+
+# crossings, outside ci
+CROSSING_SIM := signoff sim -j 1 --samples 0
+
+.PHONY: crossings
+
+# benches lowering vdd themselves
+DROPPING_BENCHES := wwl_driver_edges write_driver_edges sa_decision
+PLAIN_BENCHES := gc_cell_leakage read_timer preamp_stability
+
+crossings: build
+	@status=0; \
+	for bench in $(PLAIN_BENCHES); do \
+	  $(CROSSING_SIM) signoff/daylong.toml $$bench --corner ss_cold --at vdd=1.03 --out build/crossings/slow_low/$$bench || status=1; \
+	  $(CROSSING_SIM) signoff/daylong.toml $$bench --corner ff_hot --at vdd=1.08 --out build/crossings/fast_low/$$bench || status=1; \
+	done; \
+	for bench in $(DROPPING_BENCHES); do \
+	  $(CROSSING_SIM) signoff/daylong.toml $$bench --corner ss_cold --at vdd=1.08 --out build/crossings/slow_low/$$bench || status=1; \
+	  $(CROSSING_SIM) signoff/daylong.toml $$bench --corner ff_hot --at vdd=1.13 --out build/crossings/fast_low/$$bench || status=1; \
+	  $(CROSSING_SIM) signoff/daylong.toml $$bench --corner ss_cold --at vdd=1.03 --out build/crossings/slow_low_uniform/$$bench || status=1; \
+	  $(CROSSING_SIM) signoff/daylong.toml $$bench --corner ff_hot --at vdd=1.08 --out build/crossings/fast_low_uniform/$$bench || status=1; \
+	done; \
+	for bench in $(PLAIN_BENCHES) $(DROPPING_BENCHES); do \
+	  $(CROSSING_SIM) signoff/crossings/passives.toml $$bench --corner ss_cold_bcs,ff_hot_wcs --out build/crossings/passives/$$bench || status=1; \
+	done; \
+	exit $$status
+
+# bounce placement, outside CI: each edge at the release and at SAE at every corner, and a one
+# written at the bounce's low edge (the lower of ss_cold and fs_hot), less the droop of one refresh
+# interval at ff_hot, read under those edges at ss_cold and fs_hot
+.PHONY: sweep-bounce hold-bounce
+
+sweep-bounce: build
+	signoff sim signoff/daylong.toml sweep_bounce -j 5 --out build/sweep_bounce
+
+hold-bounce: build
+	signoff sim signoff/daylong.toml hold_bounce_hold --corner ff_hot,ss_cold,fs_hot -j 3 \
+	  --out build/hold_bounce_hold | tee build/hold_bounce_hold.log
+	level=$$(awk '/^hold_bounce_hold ff_hot:/ { if (match($$0, /droop_mv=[-0-9.e]+/)) droop = substr($$0, RSTART + 9, RLENGTH - 9) } \
+	  /^hold_bounce_hold (ss_cold|fs_hot):/ { if (match($$0, /sn_written_v=[-0-9.e]+/)) { v = substr($$0, RSTART + 13, RLENGTH - 13) + 0; \
+	  if (low == "" || v < low) low = v } } \
+	  END { if (droop != "" && low != "") printf "%.4f", low - droop / 1000 }' build/hold_bounce_hold.log); \
+	test -n "$$level" || { echo "hold-bounce: no written level or droop from the hold runs"; exit 1; }; \
+	echo "hold-bounce: reading a one at SN $$level V"; \
+	signoff sim signoff/daylong.toml hold_bounce --corner ss_cold,fs_hot --at sn_start=$$level \
+	  -j 2 --out build/hold_bounce

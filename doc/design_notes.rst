@@ -147,3 +147,120 @@ Build and bench plumbing
   the last strobe was lost. It stops at 0.9 V.
 - The column benches at a 10 ps step took about 130 s a run (read_access at tt); 50 ps gave the same
   access time within 5 ps in 41 s, from a direct ngspice run of the bench's netlist.
+
+Read lost at ss_cold and 70 C
+-----------------------------
+With SDATA sampled at the next rising edge but the timer unchanged, read_margin at ss_cold and
+70 C (schematic, supply at 1.03 V) fired SAE 9.70 ns after RD, and RD's fall at 10 ns cleared SAE
+before the output latch flipped, so the read was lost. At 0 C the release came 5.50 ns, SAE 8.91 ns
+and SDATA 10.10 ns after RD. The timer was made self-timed, so no edge of RD ends a read
+(design review DR18).
+
+Re-arming the self-timed timer
+------------------------------
+In the first self-timed cut every delay stage had long devices both ways, so the hold and end
+chains took as long to recover as to fire. At ss_cold and 0 C the read kept BUSY high from 0.4 to
+14.8 ns after RD, and RESET_N rose again 0.3 ns after the next RD, which set BUSY only because the
+latch's set input wins. Each stage of the hold and end chains now has one long device and one
+short one, slow in the firing direction only, and the release chain has fast clears gated by BUSY.
+read_margin then re-armed the timer 3.8 ns before the next RD at ss_cold and 0 C, and 2.0 ns at
+70 C.
+
+Read energy
+-----------
+read_energy now reads the macro's metered twin, whose preamplifiers (VDDP), timer (VDDT) and
+input cells and wordline path (VDDW) have supplies of their own, and prints the energy of each
+part: the preamplifier tails (VDDP while PAE is high), the output resets (VDDP while PAE is low),
+the latch and restore (the column supply while PRE_N is high and low), the timer and the wordline
+path, and the charge drawn on VREF. With the first self-timed timer the read took 9.04 pJ at tt
+(tails 4.62, output resets 1.14, latch 0.31, restore 1.41, timer 1.44, wordline 0.11 pJ). The
+preamplifiers now stop about 0.2 ns after the precharge restarts instead of 1.2 ns, which gives
+8.27 pJ (tails 4.17, resets 0.80, latch 0.31, restore 1.39, timer 1.48, wordline 0.11 pJ), from
+a read_energy run at tt in a scratch copy of the final timer. Three attempts at the 8 pJ aimed at
+failed:
+
+1. The release chain at l = 1.4 um instead of 1.6 um gave 7.72 pJ, but the kickback at ss_cold
+   rose to 12.5 mV (tt 9.1 mV), over the 10 mV limit, because the preamplifier's turn-on had not
+   settled at the release.
+2. The preamplifier's tail switch at l = 2.4 um instead of 2 um gave 7.55 pJ, but the
+   preamplifier's gain at ss_cold rose to 3.49, over the 3 of preamp_gain_high, and the kickback at
+   ss_cold rose to 7.3 mV.
+3. Ending PAE at the precharge's restart and SAE about 1 ns later, with a shorter hold, gave
+   7.97 pJ with every read_margin margin met at ss_cold and ff_hot. Its review (design review DR24
+   and DR25) found that the shorter hold leaves a drooped one too little decision time, so it was
+   not built.
+
+The restore (1.39 pJ) and most of the VREF dip come from the input pair's 96 fF on every bitline.
+A smaller pair would cut both and the lead that PAE needs, but the offset rows rest on its area.
+
+VREF decoupling
+---------------
+VREF is decoupled by three 40 x 40 um MIM capacitors, 4,800 um^2, about the area of the 256 cells
+at an estimated 16 um^2 each. The dip at SAE was 11.3 to 22.7 mV over the five corners in the last
+clean-clone run (read_access, schematic), against the plan's 5 mV aim, because sixteen input pairs
+of about 96 fF each draw their charge from VREF when the preamplifiers turn on and when the bitlines
+move. The read budget carries the dip on both sides. Cutting it needs a smaller input pair (see the
+read energy entry) or more area.
+
+Stability of the preamplifier
+-----------------------------
+The cross-coupled PMOS quarter of the preamplifier's load is positive feedback. preamp_stability
+sweeps the input difference from -20 to +20 mV and back in 0.05 mV steps with PAE high and the
+latch as load. The schematic showed no hysteresis at any corner (below 1e-8 mV) and a DC gain of
+2.55 at tt. In a scratch copy, the cross-coupled pair at 4 um (gain 18) still showed none, and at
+8 um the bench read 27 mV of hysteresis, so it sees a load that latches.
+
+Sense amplifier layout
+----------------------
+The sense amplifier is drawn by layout/sense_amp.py, 10 um wide and about 43 um tall. The gain
+cell is not drawn yet; at an estimated 16 um^2 its column pitch is taken as 5 um, so the sense
+amplifier spans two columns and the sixteen sit in two tiers of eight. The timer's lines to the
+sense amplifiers then run the array's width twice, and their wire estimate in make_analog.py was
+raised from 12 to 24 fF.
+
+- The first drawing shorted PAE to both preamplifier outputs, because the reset gates' poly contacts
+  overlapped the poly of the cross-coupled row above them. The rows above were moved up 0.25 um.
+- The edge dummies of the latch's first-stage pair first sat on DP at both ends, since both outer
+  strips of the A B B A order were DP. The extraction gave one dummy the whole strip's diffusion
+  (1.56 um^2), so DP carried several fF more than DN, and sa_decision on the extracted netlist no
+  longer read a one at 20 mV (it needed about 50 mV).
+
+Kit deck and wide metal
+-----------------------
+The kit's KLayout deck does not flag two facing wide lines closer than the wide-metal space: two
+0.4 um Metal2 lines 0.2 um apart over a long run pass it. measure/kit_rules.py measures LU.b and the
+wide-metal spacing on the drawn GDS by its own geometry. It departs from the deck's own LU.b check,
+which counts an N+ area only when all of it lies beyond 20 um, and counts an area if any part does.
+
+Inner nodes of a flat extraction
+--------------------------------
+sa_decision and sa_offset set the output latch's inner node with .ic as xdut.xlatch.sdata_n. The
+extracted netlist is flat and names it xdut.xlatch_sdata_n, so the .ic went to no node. Both benches
+now set SDATA alone, which fixes the latch's start.
+
+Co-simulation check count
+-------------------------
+cosim_smoke counts the stimulus's check strobes. With aimed reads and refresh write-back checks the
+count is no longer the pattern's 32 reads: the run gives 34, the 32 reads and the two refresh
+write-backs that fall before done, and its row holds that count.
+
+Sense amplifier on its extracted netlist
+----------------------------------------
+At ss_cold and 1.03 V, sa_decision on the extracted sense amplifier reads a gain of 3.23 and a
+decision time of 1.68 ns, against 2.94 and 1.23 ns on the schematic, both over their rows (at most
+3 and 1.5 ns). The static gain in preamp_stability is unchanged (2.61 extracted and 2.64 on the
+schematic at ss_cold and 1.08 V), so the gain row's ratio, taken 0.1 ns before SAE, moves with the
+settling of the bitline and the outputs, which carry about 5 and 13 fF of wiring. In the latch, DP
+crosses half the supply 0.89 ns after SAE_N falls instead of 0.54 ns, with about 2.8 fF of wiring on
+each of DP and DN against a few fF of devices (direct ngspice runs of the bench's netlists with the
+inner nodes saved). Attempts, on the schematic at ss_cold and fs_hot:
+
+1. The latch's clocked tail at 4 um instead of 3 um left the decision time at 1.22 ns, so the tail
+   does not limit the first stage.
+2. The latch's input pair at l = 0.3 um instead of 0.35 um cut it by 4% to 1.18 ns, too little for
+   the 0.45 ns that the wiring adds.
+3. The preamplifier's cross-coupled pair at 0.7 um instead of 0.75 um lowered the gain from 2.94 to
+   2.87 at ss_cold and from 2.07 to 2.02 at fs_hot, too little for the extracted 3.23 and close to
+   the lower row at fs_hot.
+
+None was kept. Both rows stay open in signoff/pending.

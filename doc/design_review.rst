@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was checked against the specification before design work. Each finding below is a
-failing case worked through the plan by hand, with its severity, the change that answers it and
-the run that covers it. Runs not built yet are named with the part that will bring them and stand
-in signoff/pending.
+The plan was checked against the specification before design work (DR1 to DR12). The landed
+macro's netlists and its read at ss_cold were reviewed later (DR13 to DR17), and each change to the
+read timer's and the sequencer's timing was reviewed before it was built, by a reviewer who had
+only the specification, the architecture and a page on the change (DR18 onwards). Each finding is
+a failing case with its severity, the change that answers it and the run that covers it. Runs not
+built yet are named with the part that will bring them and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +113,120 @@ in signoff/pending.
      - The flow constrains RD through the analog part to SDATA as one half-cycle path, using the
        slowest RD-to-SDATA delay measured under bounce, so that setup slack covers the whole loop.
      - seq_flow (pending, with the flow)
+   * - DR13
+     - At ss_cold the read loop took 9.0 of the 10 ns half cycle before any bounce (release 5.15 ns,
+       SAE 8.03 ns and SDATA 8.98 ns after RD), so under bounce eight of the 32 reads of macro_bounce
+       returned the previous word (120 bits). The input pair's 96 fF on a 25 fF bitline slowed the
+       preamplifier's turn-on, the replica's 2.5 C_RBL trips 2.7 ns after RWL, and SDATA was sampled
+       at the falling edge although the output latch holds it until the next SAE.
+     - blocker
+     - The read timer is self-timed from RD's rising edge (DR18, DR22) and the sequencer samples
+       SDATA at the rising edge that ends the read cycle, one cycle of read latency more. The
+       input pair and the replica are unchanged.
+     - bench read_margin (release, RWL, SAE and SDATA times and three margins, at every corner,
+       0 and 70 C, supply at the bounce's low edge, rows read_margin_strobe, read_margin_sample and
+       read_margin_rearm), row bounce_bit_errors
+   * - DR14
+     - read_energy was 9.19 pJ at tt on the schematic, 8% under its limit before the drawn sense
+       amplifier adds its wiring.
+     - major
+     - The macro has a metered twin, daylong_analog_metered, whose preamplifiers, timer and
+       wordline path have supplies of their own, and read_energy prints the energy by block. The
+       preamplifiers now stop 0.2 ns after the precharge restarts. The 8 pJ aimed at was not reached
+       after three attempts, which the design notes give.
+     - bench read_energy (part_*_pj, charge_vref_fc), row read_energy
+   * - DR15
+     - The VREF decoupling is three 40 x 40 um MIM capacitors, about the area of the 256 cells, and
+       the dip at SAE is still 11 to 23 mV, because sixteen input pairs of about 96 fF switch on it.
+     - major
+     - The input pair stays, since the offset rows need its area. The decoupling area and the dip
+       are stated in the design notes.
+     - vref_dip_mv printed by read_access at every corner
+   * - DR16
+     - The cross-coupled PMOS quarter of the preamplifier's load is positive feedback, so the
+       specification's stability requirement applies to an amplifier the plan called open loop.
+     - major
+     - Bench preamp_stability sweeps the input difference slowly up and down with PAE high and the
+       latch as load, and prints the hysteresis between the two output crossings. A scratch run with
+       the cross-coupled pair widened to 8 um showed 27 mV of hysteresis, so the bench sees a load
+       that latches.
+     - row preamp_stability (locked, at every corner)
+   * - DR17
+     - The clean-clone CI run took 29.7 minutes on 8 cores and 221 CPU minutes, with the layout,
+       the model and the flow still to come, against 40 minutes.
+     - major
+     - The README keeps a table of CPU time per bench, and .ci/run is timed on a clean clone after
+       each change to the benches.
+     - the README's CPU table and the CI run it names
+   * - DR18
+     - Sampling SDATA at the next rising edge alone does not help: at ss_cold and 70 C, VDD
+       1.03 V, the timer fired SAE 9.7 ns after RD, and RD's fall reset the latch before the output
+       latch had flipped, so the read was lost whatever the sample point.
+     - blocker
+     - The read timer no longer waits for RD's fall. An edge detector sets a BUSY latch, PAE is
+       BUSY, a release chain from BUSY opens PRE_N and WLE, the replica sets a DONE latch that
+       drives SAE, and DONE delayed by a hold chain closes the read and then clears BUSY.
+     - bench read_margin, bench read_timer (sae_pulses), row bounce_bit_errors
+   * - DR19
+     - DR12's flow constraint bounds RD through the analog part to SDATA as a half-cycle path,
+       which the new sample point makes a full-cycle path. The flow also needs the shortest such
+       path, since SDATA of one read must not reach the sampling edge of the read before.
+     - minor
+     - The flow constrains RD's rising edge to SDATA as a one-cycle path less the register's setup,
+       with the slowest delay measured under bounce as its maximum and the delay at ff, 0 C and
+       vdd + 0.05 V as its minimum.
+     - seq_flow (pending, with the flow)
+   * - DR20
+     - Metering the preamplifiers on a supply of their own separates their loads from the latch,
+       whose PMOS input pair forms a current mirror with those loads, and a split well would break
+       the macro's single VDD.
+     - minor
+     - VDDP is a port of sense_amp only. The preamplifier's loads and resets sit in an n-well of
+       their own on VDDP, joined to VDD inside daylong_analog. Only the metered twin leaves it apart,
+       and only read_energy uses that twin.
+     - LVS of sense_amp (signoff/sense_amp.toml), bench read_energy
+   * - DR21
+     - One more cycle of read latency must reach every user of DOUT: the port table, the model,
+       the sequencer's bench and the macro stimulus, whose check strobe sat one cycle early.
+     - minor
+     - DOUT is loaded at the rising edge that ends the read cycle and the README's port table says
+       so. The stimulus checks DOUT in the second half of the cycle after the read.
+     - macro_typical, macro_bounce, cosim_smoke; model and seq_bench (pending)
+   * - DR22
+     - In the first self-timed cut, HOLD_N fell about 1.6 ns after SAE at ss_cold, short of the
+       2 ns that the decision budget allows, and the long release, hold and end chains recovered as
+       slowly as they fired. At ss_cold and 70 C the release chain was still high at the next RD, so
+       the next read would have released the precharge at once.
+     - major
+     - The hold chain was lengthened, every delay stage is slow in one direction only, and the
+       release chain has fast clears gated by BUSY, so the timer is back within about a gate delay
+       of the end of the read.
+     - bench read_margin (margin_rearm_ns and margin_strobe_ns at every corner and at 0 and 70 C)
+   * - DR23
+     - The macro benches could not see a stale read when the word held by the output latch equalled
+       the word expected: the first read of the inverse pass followed a read of the same value, and
+       any read could follow a refresh read of the same value. A refresh write-back was not checked
+       at all.
+     - major
+     - The stimulus aims every read at a word whose value is the complement of the word that the
+       latch holds, aims the read before each refresh at the complement of the refresh word (or
+       stays idle when the latch already holds it), and checks every refresh write-back against a
+       reference memory.
+     - tests/test_cosim_stimulus.py (each read of the run lost in turn is caught), macro_typical,
+       macro_bounce
+   * - DR24
+     - A proposal to end PAE at the precharge's restart and SAE about 1 ns later, with the hold cut
+       from about 2.4 to 1.5 ns at tt to save about 0.5 pJ, leaves the latch about 2 ns at ss_cold
+       between SAE and the restore's crossing of VREF at the latch, against the decision time of a
+       one drooped to the edge of the budget, which gives the latch far less than 20 mV.
+     - major
+     - Not built. The hold stays as it is.
+     - bench read_margin; make hold-bounce and make sweep-bounce (pending)
+   * - DR25
+     - The same proposal's hold chain takes three of its five slow edges from long NMOS, while the
+       latch's decision rests on its PMOS first stage, so at fs_hot the hold shrinks as the
+       decision slows.
+     - major
+     - Not built, with DR24. A later hold chain whose slow edges track the PMOS first stage is an
+       option.
+     - make sweep-bounce (pending)

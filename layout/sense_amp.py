@@ -201,56 +201,68 @@ stack(MID, 11.73, m3="v")
 for x in (dp_track, dn_track):
     rect("m1", x - 0.15, 11.0, x + 0.15, 11.43)
     via1(x, 11.30)
-vwire("m2", dp_track, 8.60, 12.80, 0.2)
-vwire("m2", dn_track, 8.60, 12.40, 0.2)
 
-# input pair, A B B A between dummies
-pair_y = 13.50
-pair = [(0.34, True), 0.35] + [(0.38, True), 0.35] * 5 + [(0.34, True)]
-contacts, gates = row("p", MID - 2.34, pair_y, 0.6, pair)
-dummy_ends, dp_ends, tails, dn_mid = contacts[0::6], contacts[1::4], contacts[2:5:2], contacts[3]
-dummy_gates = gates[0::5]
-a_gates, b_gates = [centre(g) for g in gates[1::3]], [centre(g) for g in gates[2:4]]
-for x in (*dp_ends, *tails, dn_mid):
-    via1(x, pair_y + 0.3, m1="v")
+# input pair, T a DP a T b DN b T b DN b T a DP a T between dummies
+pair_y = 13.60
+pair = [(0.34, True)] + [0.35, (0.38, True)] * 9 + [0.35, (0.34, True)]
+strips, spans = row("p", MID - 3.80, pair_y, 0.3, pair)
+a_spans, b_spans, dummy_spans = spans[1:3] + spans[7:9], spans[3:7], spans[0::9]
+tail_strips, dp_strips, dn_strips = strips[:2] + strips[3:9:2] + strips[9:], strips[2:9:6], strips[4:7:2]
+above = pair_y + 0.65
+for x in strips:
+    # widen metal1 to its minimum area
+    rect("m1", x - 0.14, pair_y - 0.03, x + 0.14, pair_y + 0.33)
+    via1(x, pair_y + 0.15)
 
-# dummies wholly on DP
-# tie each dummy's gate to DP too, since LVS drops a dummy only when its gate, drain and source share one net.
-# the right gate pad goes below the row to stay clear of the OUTP via.
-for x, inner, gate, y in zip(dummy_ends, dp_ends, map(centre, dummy_gates), (14.35, 13.25)):
-    via1(x, pair_y + 0.3, m1="v")
-    hwire("m2", min(x, inner) - 0.1, max(x, inner) + 0.1, pair_y + 0.3, 0.2)
-    pad(gate, y)
-    hwire("m1", min(x - 0.08, gate - 0.13), max(x + 0.08, gate + 0.13), y)
-    vwire("m1", x, min(y, pair_y + 0.3), max(y, pair_y + 0.3))
-for x in b_gates:
-    pad(x, 13.25)
-outn_left = 2.25
-hwire("m1", outn_left - 0.145, b_gates[1] + 0.13, 13.25)
-via1(outn_left, 13.25)
-for x in a_gates:
-    pad(x, 14.35)
-hwire("m1", a_gates[0] - 0.13, dp_ends[1] + 0.105, 14.35)
-via1(dp_ends[1], 14.55, m1="v")
+# gates, all above the pair
+for span in a_spans + b_spans:
+    bridge(span, pair_y + 0.3, above)
+    pad(centre(span), above)
+for group in (a_spans[:2], b_spans, a_spans[2:]):
+    hwire("m1", centre(group[0]) - 0.13, centre(group[-1]) + 0.13, above)
 
-# give DN a stub so that its drain bar is as long as DP's
-for y in (12.40, 12.80):
-    hwire("m1", dp_ends[0] - 0.145, dp_ends[1] + 0.145, y, 0.21)
-for x in dp_ends:
-    via1(x, 12.80)
-    vwire("m2", x, 12.80, pair_y + 0.3, 0.2)
-via1(dp_track, 12.80)
-via1(MID, 12.40)
-vwire("m2", MID, 12.40, pair_y + 0.3, 0.2)
-via1(dn_track, 12.40)
-for x in tails:
-    via1(x, 14.75)
-    vwire("m2", x, pair_y + 0.3, 14.75, 0.2)
-hwire("m1", tails[0] - 0.145, tails[1] + 0.145, 14.75, 0.21)
+# each input rises over its own pair's drain strips, so that DP faces INP as DN faces INN
+inn_link, inp_link = 15.50, 18.20
+for x in dp_strips:
+    via1(x, above)
+    vwire("m2", x, above, inp_link, 0.2)
+    via1(x, inp_link)
+hwire("m1", dp_strips[0] - 0.145, dp_strips[1] + 0.145, inp_link)
+for x in dn_strips:
+    via1(x, above)
+    vwire("m2", x, above, inn_link, 0.2)
+
+# dummies wholly on T, gates included
+for end, span in ((strips[0], dummy_spans[0]), (strips[-1], dummy_spans[1])):
+    gate = centre(span)
+    bridge(span, pair_y + 0.3, above)
+    pad(gate, above)
+    vwire("m1", end, pair_y + 0.02, above)
+    hwire("m1", min(end - 0.08, gate - 0.13), max(end + 0.08, gate + 0.13), above)
+
+# common source up to the clocked tail
+tail_bar = 14.70
+for x in tail_strips:
+    vwire("m2", x, pair_y + 0.15, tail_bar, 0.2)
+    via1(x, tail_bar)
+hwire("m1", tail_strips[0] - 0.145, tail_strips[-1] + 0.145, tail_bar, 0.21)
+
+# drains down to bars of equal length
+# DP's bar lies below DN's, where the DP track stops short of the left DN drop; the heights balance the extracted capacitance.
+dp_bar, dn_bar = 12.65, 13.15
+for y, xs in ((dp_bar, dp_strips), (dn_bar, dn_strips)):
+    hwire("m1", dp_strips[0] - 0.145, dp_strips[1] + 0.145, y, 0.21)
+    for x in xs:
+        via1(x, y)
+        vwire("m2", x, y, pair_y + 0.15, 0.2)
+via1(dp_track, dp_bar)
+vwire("m2", dp_track, 8.60, dp_bar, 0.2)
+# the DN track joins the right DN drop's via in metal2, flush with its top
+vwire("m2", dn_track, 8.60, dn_bar + 0.145, 0.2)
 
 # clocked tail
 contacts, gates = row("p", 3.97, 15.10, 1.5, [END, 0.13, C, 0.13, END])
-vwire("m1", MID, 14.75, 15.12)
+vwire("m1", MID, tail_bar, 15.12)
 rect("poly", gates[0][0], 16.78, gates[1][1], 16.91)
 pad(MID, 17.00, alone=True)
 stack(MID, 17.00, m3="v")
@@ -393,12 +405,10 @@ vss_rail = rail("psd", "psc", top + 0.30)
 vss_rails.append(vss_rail)
 
 # outputs down to the latch
-hwire("m2", dp_ends[0] - 0.1, outn + 0.1, 18.70, 0.2)
-hwire("m2", outp - 0.1, dp_ends[1] + 0.1, 18.70, 0.2)
-vwire("m2", dp_ends[0], 14.75, 18.70, 0.2)
-vwire("m2", dp_ends[1], 14.55, 18.70, 0.2)
-hwire("m2", outn_left - 0.1, dp_ends[0] + 0.1, 14.75, 0.2)
-vwire("m2", outn_left, 13.25, 14.75, 0.2)
+hwire("m2", outn - 0.1, dn_strips[1] + 0.1, inn_link, 0.2)
+vwire("m2", outn, inn_link, 18.70, 0.2)
+via1(outp, inp_link)
+vwire("m2", outp, inp_link, 18.70, 0.2)
 
 # RBL precharge
 
