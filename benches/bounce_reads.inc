@@ -42,7 +42,8 @@ xrig wwlen0 wwlen1 rwlen0 rwlen1 wdata rd vref sdata vdd_pin vddh_pin 0
 + wwl0 wwl1 rwl0 rwl1 wdata_buf pre_n pae sae wle column_rig
 xseq_in sdata_seq sdata vdd_pin 0 sg13g2_buf_1
 
-.ic v(xrig.xcol.xcell0.sn)={sn_start} v(xrig.xcol.xcell1.sn)=0
+* the output latch starts low, so the read of the one must flip it
+.ic v(xrig.xcol.xcell0.sn)={sn_start} v(xrig.xcol.xcell1.sn)=0 v(sdata)=0
 .save v(rd) v(pre_n) v(sae) v(sdata_seq) v(vdd_pin)
 
 .control

@@ -11,8 +11,9 @@ wordline and read through a precharged read bitline. Each column compares its bi
 external reference in a sense amplifier made of a diode-loaded preamplifier with a gain of 2 to 3
 and a double-tail latch with a PMOS first stage. The preamplifier cuts the latch's kickback and
 offset as seen from the nearly floating bitline, and the PMOS first stage keeps its gate drive at
-the bottom of the supply range, where a stacked latch has no headroom. A replica bitline times the
-sense instant. A synthesisable sequencer runs accesses and refreshes every word within 10 us.
+the bottom of the supply range, where a stacked latch has no headroom. A self-timed read timer with
+a replica bitline times each read from RD's rising edge. A synthesisable sequencer runs accesses and
+refreshes every word within 10 us.
 
 ```
             VDDH 2.25-2.75 V                       VDD 1.08-1.32 V (bounce to 1.03 V)
@@ -28,6 +29,41 @@ sense instant. A synthesisable sequencer runs accesses and refreshes every word 
  DOUT[15:0] <-+--------------+<------ SDATA[15:0] ---------- sense_amp x16 (precharge, preamp,
                                                              double-tail latch, output latch) <-- VREF
 ```
+
+## Ports
+
+| port | direction | level | description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.2 V | core supply, shared with the digital core |
+| VDDH | supply | 2.5 V | write-wordline supply |
+| VREF | analog in | vdd - 0.30 V | read reference for all 16 sense amplifiers |
+| CLK | in | VDD | 50 MHz clock |
+| RST_N | in | VDD | asynchronous reset, active low |
+| REQ, WE | in | VDD | access request, write when WE is high, sampled at the rising edge of CLK when READY is high |
+| ADDR[3:0], DIN[15:0] | in | VDD | word address and write data |
+| READY | out | VDD | high when a request will be taken at the next rising edge, low during a refresh and in reset |
+| DOUT[15:0] | out | VDD | read data, loaded at the rising edge that ends the read cycle, one cycle after the edge that takes the request, and sampled by the user at the edge after that; refreshes leave it unchanged |
+
+## Read operation
+
+A read takes one clock cycle. At the rising edge the sequencer raises RD and RWLEN of the word. The
+read timer then runs on its own, and no edge of RD ends the read.
+
+1. RD's rising edge sets the timer's BUSY latch, which raises PAE. The preamplifiers turn on under
+   the precharge, which still holds every RBL.
+2. A release chain of long inverters, about 4 ns at tt, lets the preamplifiers' turn-on settle. Then
+   PRE_N rises and WLE raises the selected RWL. RBL of a stored one falls, and a stored zero leaves
+   RBL at the precharged level.
+3. A replica bitline of about 2.5 C_RBL trips a latch that raises SAE. The sense amplifier's output
+   latch takes the decision and holds SDATA until the next SAE.
+4. About 2.4 ns after SAE at tt, a hold chain drops WLE and PRE_N, so the bitlines precharge again.
+   About 0.2 ns later BUSY clears, which drops PAE and SAE.
+5. The sequencer samples SDATA at the rising edge that ends the read cycle, into DOUT after a read and
+   into the write data of a refresh's write-back.
+
+Every delay stage of the timer is slow in its firing direction only, and the release chain is
+cleared at once when BUSY falls, so the timer is ready for the next RD within a gate delay or two of
+the end of the read.
 
 ## Results
 
