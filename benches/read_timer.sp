@@ -35,6 +35,9 @@ xa13 rwl13 0 wle vdd 0 sg13g2_and2_1
 xa14 rwl14 0 wle vdd 0 sg13g2_and2_1
 xa15 rwl15 0 wle vdd 0 sg13g2_and2_1
 
+* the operating point can rest on the BUSY latch's balance point at ss, 0 C and 1.03 V; start idle
+.ic v(xdut.busy)=0
+
 .option method=gear reltol=1e-4
 .save v(vdd) v(rd) v(pae) v(pre_n) v(wle) v(sae)
 

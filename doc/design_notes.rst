@@ -241,8 +241,9 @@ now set SDATA alone, which fixes the latch's start.
 Co-simulation check count
 -------------------------
 cosim_smoke counts the stimulus's check strobes. With aimed reads and refresh write-back checks the
-count is no longer the pattern's 32 reads: the run gives 34, the 32 reads and the two refresh
-write-backs that fall before done, and its row holds that count.
+count is no longer the pattern's 32 reads. A first count of 34 came from a sequencer image built
+before the stimulus aimed the read ahead of each refresh, since the deck reads build/seq as it is;
+the clean-clone run gave 36, and its row holds that count.
 
 Sense amplifier on its extracted netlist
 ----------------------------------------
@@ -264,3 +265,58 @@ inner nodes saved). Attempts, on the schematic at ss_cold and fs_hot:
    the lower row at fs_hot.
 
 None was kept. Both rows stay open in signoff/pending.
+
+Bounce edges at the release and at SAE
+--------------------------------------
+make sweep-bounce runs sweep_bounce at every corner: one column reads a one and then a zero, each
+with one bounce edge (100 mV in 1 ns through 1 ohm and 1 nH) centred on its precharge release or on
+its SAE, rising from vdd - 0.05 V or falling from vdd + 0.05 V. The instants come from a quiet run at
+each starting level. With the extracted sense amplifier no read failed, and SDATA reached the
+sequencer's input cell at least this long before the rising edge that samples it, less its setup:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - errors
+     - worst sample margin
+   * - tt
+     - 0 of 8
+     - 12.40 ns
+   * - ss_cold
+     - 0 of 8
+     - 8.89 ns
+   * - ff_hot
+     - 0 of 8
+     - 13.68 ns
+   * - sf_cold
+     - 0 of 8
+     - 10.85 ns
+   * - fs_hot
+     - 0 of 8
+     - 10.25 ns
+
+The first sf_cold run could not time SDATA, because its output latch started high and the read of
+the one left it there. The reads now start with the output latch low, so each read must flip it, and
+sf_cold was run again. The other corners' runs each timed both flips.
+
+A held one under bounce
+-----------------------
+make hold-bounce writes a one at the bounce's low edge at ff_hot, ss_cold and fs_hot and holds it
+one refresh interval (7.70 us) with WBL low. At ff_hot SN fell 47.2 mV, from 1.240 to 1.193 V; the
+one written at ss_cold reached 1.012 V and at fs_hot 1.009 V. A one at 1.009 V less the ff_hot
+droop, 0.962 V, was then read with each bounce edge at the release and at SAE at ss_cold and fs_hot.
+All eight reads at each corner were right, with SDATA at least 8.89 ns (ss_cold) and 10.25 ns
+(fs_hot) before the sample. The replica's 2.5 C_RBL therefore has margin for the weakest one that
+the hold leaves, which a smaller replica could take up (design review DR13).
+
+Macro runs with the extracted sense amplifier
+---------------------------------------------
+With the extracted sense amplifiers, whose wiring adds about a hundred capacitors to each, the
+macro runs took about 43% longer: 300 ns of macro_typical at tt took 5.0 CPU minutes against 3.5
+with the schematic sense amplifier (direct ngspice runs of the bench's netlist). In the clean-clone
+CI run, macro_bounce at ff_hot had not finished after its 40 minutes, and the run took 44.5
+minutes. On the same 300 ns, reltol 2e-3 took 4.3 minutes, reltol 2e-3 with trtol 10 took 3.9,
+reltol 2e-3 with vntol 10 uV and abstol 0.1 nA took 3.8, a 3 ns step cap changed nothing and gear
+was slower. The macro benches use the 3.8-minute options; their results are bit counts against
+margins of several nanoseconds (read_margin).
