@@ -9,9 +9,9 @@ vvdd vdd_src 0 pulse({vdd-0.05} {vdd+0.05} 3n 1n 1n 12.5n 27n)
 rvdd vdd_src vdd_mid 1
 lvdd vdd_mid vdd_pin 1n
 
-* reltol 2e-3, vntol 10 uV, abstol 0.1 nA, KLU and trapezoidal steps capped at 1 ns keep the
-* 2,100-transistor run with its extracted sense amplifiers within its time budget
-.option reltol=2e-3 vntol=1e-5 abstol=1e-10 klu method=trap
+* the default tolerance, KLU and trapezoidal steps capped at 1 ns; the looser tolerances of
+* macro_typical made the co-simulation stop on a time reversal under bounce
+.option reltol=1e-3 klu method=trap
 .save v(vdd_pin) v(clk) v(done) v(check) v(ready)
 + v(seen0) v(seen1) v(seen2) v(seen3) v(seen4) v(seen5) v(seen6) v(seen7)
 + v(seen8) v(seen9) v(seen10) v(seen11) v(seen12) v(seen13) v(seen14) v(seen15)

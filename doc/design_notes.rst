@@ -216,7 +216,8 @@ The sense amplifier is drawn by layout/sense_amp.py, 10 um wide and about 43 um 
 cell is not drawn yet; at an estimated 16 um^2 its column pitch is taken as 5 um, so the sense
 amplifier spans two columns and the sixteen sit in two tiers of eight. The timer's lines to the
 sense amplifiers then run the array's width twice, and their wire estimate in make_analog.py was
-raised from 12 to 24 fF.
+raised from 12 to 24 fF. The schematics carried no wiring estimate inside the sense amplifier, so
+none was removed; the bitline's 6.4 fF in column.spice lies outside it and stays.
 
 - The first drawing shorted PAE to both preamplifier outputs, because the reset gates' poly contacts
   overlapped the poly of the cross-coupled row above them. The rows above were moved up 0.25 um.
@@ -320,3 +321,63 @@ minutes. On the same 300 ns, reltol 2e-3 took 4.3 minutes, reltol 2e-3 with trto
 reltol 2e-3 with vntol 10 uV and abstol 0.1 nA took 3.8, a 3 ns step cap changed nothing and gear
 was slower. The macro benches use the 3.8-minute options; their results are bit counts against
 margins of several nanoseconds (read_margin).
+
+Crossings
+---------
+make crossings runs each block's shortest bench once at ss, 0 C and the bounce's low edge (1.03 V
+at the devices), at ff, 70 C and 1.08 V, and with the passives set against the transistors (ss with
+bcs, ff with wcs, signoff/crossings/passives.toml). sa_decision, wwl_driver_edges and
+write_driver_edges lower the supply by 50 mV themselves, so they ran at vdd + 0.05 V to give the
+devices the crossing's supply, and once more at the crossing's vdd (50 mV lower at the devices).
+The sense amplifier is extracted and the other blocks are schematics. Results of the last run, with
+the drawn sense amplifier as it is now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss, 0 C, 1.03 V
+     - ff, 70 C, 1.08 V
+     - ss bcs / ff wcs
+   * - cell_read_current (at least 20 uA)
+     - 24.7 uA
+     - 58.9 uA
+     - 25.7 / 68.1 uA
+   * - wwl_rise (at most 2 ns)
+     - 0.88 ns (1.04 at 0.98 V)
+     - 0.52 ns (0.57 at 1.03 V)
+     - 0.83 / 0.47 ns
+   * - wbl_rise (at most 1 ns)
+     - 0.32 ns (0.38 at 0.98 V)
+     - 0.16 ns (0.18 at 1.03 V)
+     - 0.29 / 0.13 ns
+   * - timer_single_sae (2 pulses)
+     - 2
+     - 2
+     - 2 / 2
+   * - timer_pae_after_precharge (at least 0)
+     - 0.25 ns
+     - 0.21 ns
+     - 0.23 / 0.18 ns
+   * - preamp_stability (at most 1 mV)
+     - 8e-9 mV
+     - 4e-8 mV
+     - 8e-9 / 2e-5 mV
+   * - preamp_gain_low and _high (2 to 3)
+     - **3.23** (4.13 at 0.98 V)
+     - 2.20 (2.20 at 1.03 V)
+     - **3.23** / 2.30
+   * - decision_time (at most 1.5 ns)
+     - **1.68 ns** (1.99 at 0.98 V)
+     - 1.04 ns (1.13 at 1.03 V)
+     - **1.68** / 0.80 ns
+   * - precharge_tau (at most 0.3 ns)
+     - 0.20 ns
+     - 0.13 ns
+     - 0.20 / 0.12 ns
+
+The crossing at ss, 0 C and 1.03 V is the same case as ss_cold at the bounce's low edge, so its two
+misses are the ones open in signoff/pending. An earlier crossing run, with the latch pair's edge
+dummies both on DP, could not time the latch at ff at all; that drawing was replaced. At ss, 0 C
+and 1.03 V the read timer bench first started with its BUSY latch at its balance point (PAE at
+0.77 V at the operating point), so its first read was not timed; the bench now starts the latch idle.

@@ -67,54 +67,68 @@ the end of the read.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 98db631
-(`signoff run signoff/daylong.toml`, all five locked corners), on the schematic with estimated
-wire loads. No block is drawn yet, so no figure is extracted, and the real-number model is not
+The figures below come from the clean-clone CI run of commit CICOMMIT (`bash .ci/run`, which runs
+`signoff run` on signoff/daylong.toml at all five locked corners and on signoff/sense_amp.toml).
+The sense amplifier is extracted from its drawn layout in every bench; every other block (gain
+cell, drivers, read timer, kit cells) is simulated from its schematic with estimated wire loads.
+signoff labels a row "on the schematic" whenever any of its cells is. The real-number model is not
 built, so no figure comes from it.
 
 | row | limit | result | worst corner | source |
 |---|---|---|---|---|
-| typical_bit_errors, macro_typical (whole macro, co-simulated sequencer, no bounce) | 0 bits | 0 bits | tt | schematic |
-| typical_bits_read | at least 512 | 512 | tt | schematic |
-| bounce_bit_errors, macro_bounce (100 mV p-p bounce through 1 ohm and 1 nH) | 0 bits | 0 at tt, ff_hot, sf_cold and fs_hot, **120 at ss_cold (open)** | ss_cold | schematic |
-| bounce_bits_read | at least 512 | 512 at every corner | all | schematic |
-| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.29 to 3.65 ns | ss_cold, 0 C | schematic |
-| offset_sigma, sa_offset (bisection, 30 seeds a corner) | at most 5 mV | 3.16 to 3.79 mV | fs_hot | schematic |
-| offset_sigma_stretch | at most 2.5 mV | 3.79 mV, missed (stretch) | fs_hot | schematic |
-| kickback, kickback (active against idle sense amplifier) | at most 10 mV | 2.90 to 6.40 mV | ss_cold | schematic |
-| retention_20us, retention (one column, clock stopped) | 0 reads | 0 | all | schematic |
-| retention_100us_stretch | 0 reads | 0, met (stretch) | all | schematic |
-| read_energy, read_energy (16-bit read of 16'hAAAA) | at most 10 pJ | 9.19 pJ | tt | schematic |
+| typical_bit_errors, macro_typical (whole macro, co-simulated sequencer, no bounce) | 0 bits | TYPERR | tt | extracted sense amplifier |
+| typical_bits_read | at least 512 | TYPBITS | tt | extracted sense amplifier |
+| bounce_bit_errors, macro_bounce (100 mV p-p bounce through 1 ohm and 1 nH) | 0 bits | BOUNCEERR | | extracted sense amplifier |
+| bounce_bits_read | at least 512 | BOUNCEBITS | | extracted sense amplifier |
+| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.42 to 4.15 ns | ss_cold, 70 C | extracted sense amplifier |
+| offset_sigma, sa_offset (bisection, 30 seeds a corner) | at most 5 mV | 2.26 to 3.01 mV | ff_hot | extracted sense amplifier |
+| offset_sigma_stretch | at most 2.5 mV | 3.01 mV, missed (stretch); met at ss_cold only | ff_hot | extracted sense amplifier |
+| kickback, kickback (active against idle sense amplifier) | at most 10 mV | 3.04 to 5.62 mV | ss_cold | extracted sense amplifier |
+| retention_20us, retention (one column, clock stopped) | 0 reads | 0 | all | extracted sense amplifier |
+| retention_100us_stretch | 0 reads | 0, met (stretch) | all | extracted sense amplifier |
+| read_energy, read_energy (16-bit read of 16'hAAAA) | at most 10 pJ | 8.50 pJ | tt | extracted sense amplifier |
+| preamp_stability (hysteresis of slow sweeps up and down) | at most 1 mV | below 1e-7 mV | all | extracted sense amplifier |
 | model_access_agreement | at most 20% | not built (open) | | model |
 | sequencer bench, reset test and flow rows | | not built (open) | | |
 
-The same run printed these design figures, which the project's own rows in signoff/daylong.toml
-hold to the plan's first-cut targets:
+The same run printed these figures, which the project's own rows in signoff/daylong.toml and
+signoff/sense_amp.toml hold:
 
 | figure | bench | result |
 |---|---|---|
 | read current at SN 0.8 V (at least 20 uA) | gc_cell_leakage | 25.7 uA at ss_cold to 68.1 uA at ff_hot |
-| storage-gate tunnelling, write-device leakage, SN droop at ff_hot | gc_cell_leakage | 144 pA, 2.9 pA, 8.5 mV/us |
-| SN droop of a held one over 20 us | retention | 127 mV at ff_hot, 17 mV at tt |
 | WWL rise, WWLEN at 50% to WWL at 90% (at most 2 ns) | wwl_driver_edges | 0.44 to 0.88 ns |
 | WBL rise (at most 1 ns) | write_driver_edges | 0.12 to 0.32 ns |
-| preamplifier gain at vdd - 0.05 V (2 to 3) | sa_decision | 2.07 (fs_hot) to 2.94 (ss_cold) |
-| preamplifier output common mode below VDD at ss_cold, 1.03 V | sa_decision | 538 mV |
-| latch decision, 20 mV input (at most 1.5 ns) | sa_decision | 0.64 to 1.23 ns |
-| precharge time constant on 110 fF (at most 0.3 ns) | sa_decision | 0.13 to 0.21 ns |
-| kickback residual at the precharge release | kickback | 1.3 to 3.2 mV |
-| VREF dip at SAE, 16 sense amplifiers on 10.8 pF | read_access | 11.3 to 22.7 mV, against the plan's 5 mV aim |
+| preamplifier gain at vdd - 0.05 V (2 to 3) | sa_decision | 2.17 (fs_hot) to **3.23 (ss_cold, open)** |
+| latch decision, 20 mV input (at most 1.5 ns) | sa_decision | 0.79 to **1.68 ns (ss_cold, open)** |
+| preamplifier output common mode below VDD | sa_decision | 453 to 535 mV |
+| precharge time constant on 110 fF (at most 0.3 ns) | sa_decision | 0.12 to 0.20 ns |
+| SDATA settled before SAE falls (at least 1.5 ns) | read_margin | 1.58 (ff_hot, 0 C) to 2.82 ns |
+| SDATA before the sampling edge less setup (at least 1.5 ns) | read_margin | 7.59 (ss_cold, 70 C) to 14.41 ns |
+| timer re-armed before the next RD (at least 1.5 ns) | read_margin | 4.18 (ss_cold, 70 C) to 12.81 ns |
 | SAE pulses for two reads (exactly 2) | read_timer | 2 at every corner |
+| PAE falls after PRE_N (at least 0) | read_timer | 0.18 to 0.23 ns |
+| check strobes of the co-simulated stimulus (exactly 36) | cosim_smoke | CHECKS |
+| kickback residual at the precharge release | kickback | 0.74 to 2.13 mV |
+| VREF dip at SAE, 16 sense amplifiers on three 40 x 40 um MIM capacitors | read_access | 10.7 to 20.8 mV |
+| read energy by part at tt: preamplifier tails, output resets, latch, restore, timer, wordline | read_energy | 4.10, 0.86, 0.38, 1.44, 1.60, 0.11 pJ; 15.3 fC drawn on VREF |
+| sense amplifier decision on its own extracted netlist (at most 1.5 ns) | sa_decision (sense_amp.toml) | SADEC |
+| LU.b, wide-metal spacing, unlabelled ports on the drawn GDS (0 each) | kit_rules (sense_amp.toml) | 0, 0, 0 |
 
-bounce_bit_errors is open at ss_cold. The read timer releases the precharge 4.8 ns after RD there,
-because the preamplifier must settle under the precharge to keep the kickback under its limit,
-and eight of the 32 reads then settle after the sequencer's sample at the falling edge. The design
-notes give the figures of that trade-off. Every open item, with its reason, is in signoff/pending.
+The sense amplifier is 10 x 42.56 um with 59 fF of extracted wiring. signoff/sense_amp.toml passes
+DRC (the kit's KLayout deck) and LVS (45 devices and 9 ports) on it. The preamplifier's gain and the
+latch's decision time miss their own rows at ss_cold on the extracted netlist, and the read energy
+is above the 8 pJ aimed at; the design notes give the attempts. Every open item, with its reason,
+is in signoff/pending.
 
-The whole-macro runs are the longest. macro_bounce at ss_cold took 24.8 CPU minutes in its first
-timed run (signoff sim, with three other simulations running) and macro_typical at tt 18.0 CPU
-minutes, both over the 15 minutes aimed at, so the macro benches set `minutes` to 40. The whole CI
-run took 29.7 minutes of wall time and 221 CPU minutes on 8 cores.
+Outside CI, `make sweep-bounce`, `make hold-bounce` and `make crossings` ran on the same design.
+No read failed with a bounce edge at the release or at SAE at any corner, nor for a one held one
+refresh interval at ff_hot and read at ss_cold and fs_hot. The crossings miss only the two
+sense-amplifier rows above. The design notes give their figures.
+
+### CPU time
+
+CPUTABLE
 
 ## Using it
 
@@ -123,23 +137,29 @@ the project's benches against the specification's limits in signoff/daylong.limi
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending, each with its reason.
 
-The project needs ngspice, xschem, Icarus Verilog and signoff, and the IHP SG13G2 PDK under
-PDK_ROOT (default /opt/pdk).
+The project needs ngspice, xschem, Icarus Verilog, Magic, KLayout's Python module and signoff, and
+the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk).
 
 | command | what it does |
 |---|---|
 | `make macro` | builds the netlists and the sequencer image, then runs the whole macro at tt (bit errors, bits read) and the column's read access |
 | `bash .ci/run` | installs what the tests use, then runs the test command, `make test` |
-| `make test` | builds, runs the unit tests of the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make test` | builds, runs the unit tests of the measurement code and the stimulus, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the sense amplifier in Magic from layout/sense_amp.py into build/layout |
+| `make sweep-bounce` | one column's reads with a bounce edge at the release and at SAE, rising and falling, at every corner |
+| `make hold-bounce` | a one written at the bounce's low edge, held one refresh interval at ff_hot, read under those edges at ss_cold and fs_hot |
+| `make crossings` | each block's shortest bench at ss, 0 C, 1.03 V, at ff, 70 C, 1.08 V, and with the passives against the transistors |
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics: gc_cell, wwl_driver, write_driver, rbl_precharge, sa_preamp, sa_latch, sense_amp, read_timer |
+| xschem/ | leaf schematics: gc_cell, wwl_driver, write_driver, rbl_precharge, sa_preamp, sa_latch, sense_amp, and read_timer, typed out by make_read_timer.py from its device table |
+| layout/ | sense_amp.py, which draws the sense amplifier in Magic |
 | spice/ | column.spice and daylong_analog.spice, typed out by make_column.py and make_analog.py |
 | rtl/ | daylong_sequencer.sv and the co-simulation wrapper daylong_cosim.sv with the macro benches' stimulus |
 | benches/ | ngspice decks; macro_rig.inc and column_rig.inc are typed out by make_macro.py and make_rig.py |
-| measure/ | offset bisection, bit-error counting and energy integration, with tests in tests/ |
-| signoff/ | daylong.toml, the locked limits and the pending list |
+| measure/ | offset bisection, bit-error counting, energy integration and the kit-rule measurement, with tests in tests/ |
+| signoff/ | daylong.toml, sense_amp.toml, the locked limits, the pending list, and crossings/ for the crossings outside CI |
+| tests/ | unit tests, the inputs they write in tests/cases/, and the planted faults' patches in tests/faults/ |
 | doc/ | design review, design notes |
