@@ -319,8 +319,12 @@ with the schematic sense amplifier (direct ngspice runs of the bench's netlist).
 CI run, macro_bounce at ff_hot had not finished after its 40 minutes, and the run took 44.5
 minutes. On the same 300 ns, reltol 2e-3 took 4.3 minutes, reltol 2e-3 with trtol 10 took 3.9,
 reltol 2e-3 with vntol 10 uV and abstol 0.1 nA took 3.8, a 3 ns step cap changed nothing and gear
-was slower. The macro benches use the 3.8-minute options; their results are bit counts against
-margins of several nanoseconds (read_margin).
+was slower. macro_typical uses the 3.8-minute options; its result is a bit count against margins of
+several nanoseconds (read_margin). In the next clean-clone run (36.5 minutes) macro_bounce, with the
+same options, stopped at every corner on 'time reversal ... in Icarus Shim VPI', a step that ngspice
+took back after the co-simulated sequencer had moved on (at 1.18 us at tt). macro_bounce went back to
+the default tolerance, and its time-out was raised from 40 to 60 minutes, which leaves the CI run over
+its 40 minutes.
 
 Crossings
 ---------
