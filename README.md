@@ -140,7 +140,7 @@ finish within its 40 minutes. That run took 44.5 minutes and 339 CPU minutes.
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| macro_bounce (d8e1311) | 5 | more than 185 | more than 40 |
+| macro_bounce (d8e1311) | 5 | 145 by file times, ff_hot cut off at 40 | 37.0 of the four that finished |
 | sa_offset | 150 | 48.0 | 0.5 |
 | macro_typical | 1 | 23.6 | 23.6 |
 | retention | 5 | 22.7 | 4.8 |
