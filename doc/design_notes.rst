@@ -176,8 +176,9 @@ path, and the charge drawn on VREF. With the first self-timed timer the read too
 (tails 4.62, output resets 1.14, latch 0.31, restore 1.41, timer 1.44, wordline 0.11 pJ). The
 preamplifiers now stop about 0.2 ns after the precharge restarts instead of 1.2 ns, which gives
 8.27 pJ (tails 4.17, resets 0.80, latch 0.31, restore 1.39, timer 1.48, wordline 0.11 pJ), from
-a read_energy run at tt in a scratch copy of the final timer. Three attempts at the 8 pJ aimed at
-failed:
+a read_energy run at tt in a scratch copy of the final timer. With the extracted sense amplifier
+the clean-clone CI run read 8.50 pJ (tails 4.10, resets 0.86, latch 0.38, restore 1.44, timer 1.60,
+wordline 0.11 pJ). Three attempts at the 8 pJ aimed at failed:
 
 1. The release chain at l = 1.4 um instead of 1.6 um gave 7.72 pJ, but the kickback at ss_cold
    rose to 12.5 mV (tt 9.1 mV), over the 10 mV limit, because the preamplifier's turn-on had not
