@@ -324,8 +324,8 @@ was slower. macro_typical uses the 3.8-minute options; its result is a bit count
 several nanoseconds (read_margin). In the next clean-clone run (36.5 minutes) macro_bounce, with the
 same options, stopped at every corner on 'time reversal ... in Icarus Shim VPI', a step that ngspice
 took back after the co-simulated sequencer had moved on (at 1.18 us at tt). macro_bounce went back to
-the default tolerance, and its time-out was raised from 40 to 60 minutes, which leaves the CI run over
-its 40 minutes.
+the default tolerance, and its time-out was raised from 40 to 60 minutes. Its runs then took up to
+35.4 minutes, and the clean-clone CI run of commit 87b7791 took 38.7 minutes on 8 cores.
 
 Crossings
 ---------

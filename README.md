@@ -67,12 +67,9 @@ the end of the read.
 
 ## Results
 
-The figures below come from clean-clone CI runs (`bash .ci/run`, which runs `signoff run` on
-signoff/daylong.toml at all five locked corners and then on signoff/sense_amp.toml) of commit
-4991984, and for macro_bounce of commit d8e1311, whose macro_bounce deck is the one now committed.
-Between them only the macro benches' solver options and the co-simulation check count changed.
-Both runs stopped after signoff/daylong.toml, so the figures of signoff/sense_amp.toml come from a
-`signoff run` of that configuration alone on the final design.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 87b7791, which
+ran `signoff run` on signoff/daylong.toml at all five locked corners and then on
+signoff/sense_amp.toml. Both ended SIGNOFF OPEN, with every failed row in signoff/pending.
 The sense amplifier is extracted from its drawn layout in every bench; every other block (gain
 cell, drivers, read timer, kit cells) is simulated from its schematic with estimated wire loads.
 signoff labels a row "on the schematic" whenever any of its cells is. The real-number model is not
@@ -82,8 +79,8 @@ built, so no figure comes from it.
 |---|---|---|---|---|
 | typical_bit_errors, macro_typical (whole macro, co-simulated sequencer, no bounce) | 0 bits | 0 bits | tt | extracted sense amplifier |
 | typical_bits_read | at least 512 | 576 | tt | extracted sense amplifier |
-| bounce_bit_errors, macro_bounce (100 mV p-p bounce through 1 ohm and 1 nH) | 0 bits | 0 at tt, ss_cold, sf_cold and fs_hot; **ff_hot not finished in 40 minutes (open)** | | extracted sense amplifier |
-| bounce_bits_read | at least 512 | 576 at those four corners | | extracted sense amplifier |
+| bounce_bit_errors, macro_bounce (100 mV p-p bounce through 1 ohm and 1 nH) | 0 bits | 0 at every corner | all | extracted sense amplifier |
+| bounce_bits_read | at least 512 | 576 at every corner | all | extracted sense amplifier |
 | access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.42 to 4.15 ns | ss_cold, 70 C | extracted sense amplifier |
 | offset_sigma, sa_offset (bisection, 30 seeds a corner) | at most 5 mV | 2.26 to 3.01 mV | ff_hot | extracted sense amplifier |
 | offset_sigma_stretch | at most 2.5 mV | 3.01 mV, missed (stretch); met at ss_cold only | ff_hot | extracted sense amplifier |
@@ -132,28 +129,24 @@ sense-amplifier rows above. The design notes give their figures.
 
 ### CPU time
 
-Wall time of each single-threaded ngspice run of commit 4991984's CI run (from its run folders'
-file times, on 8 busy cores), summed per bench. That run took 36.5 minutes and 282 CPU minutes; its
-macro_bounce runs used looser tolerances and stopped early on a co-simulation error, so they stand
-here from commit d8e1311's run, where they took about 37 minutes each and the ff_hot run did not
-finish within its 40 minutes. That run took 44.5 minutes and 339 CPU minutes.
+Wall time of each single-threaded ngspice run of that CI run (from its run folders' file times,
+on 8 busy cores), summed per bench. The run took 38.7 minutes of wall time and 298 CPU minutes on
+8 cores; one macro_bounce run sets the wall time.
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| macro_bounce (d8e1311) | 5 | 145 by file times, ff_hot cut off at 40 | 37.0 of the four that finished |
-| sa_offset | 150 | 48.0 | 0.5 |
-| macro_typical | 1 | 23.6 | 23.6 |
-| retention | 5 | 22.7 | 4.8 |
-| read_margin | 10 | 19.2 | 2.2 |
-| read_access | 10 | 17.8 | 2.2 |
-| kickback | 5 | 8.0 | 1.7 |
-| read_energy | 1 | 2.7 | 2.7 |
-| cosim_smoke | 1 | 1.8 | 1.8 |
-| sa_decision | 5 | 1.0 | 0.2 |
+| macro_bounce | 5 | 162.7 | 35.4 |
+| sa_offset | 150 | 44.6 | 0.4 |
+| macro_typical | 1 | 21.5 | 21.5 |
+| retention | 5 | 20.2 | 4.2 |
+| read_margin | 10 | 18.4 | 2.1 |
+| read_access | 10 | 16.9 | 1.9 |
+| kickback | 5 | 7.1 | 1.5 |
+| read_energy | 1 | 2.6 | 2.6 |
+| cosim_smoke | 1 | 2.3 | 2.3 |
+| sa_decision | 5 | 0.9 | 0.2 |
 | read_timer | 5 | 0.7 | 0.1 |
 | gc_cell_leakage, write_driver_edges, wwl_driver_edges, preamp_stability | 20 | 0.5 | 0.0 |
-
-macro_bounce now has 60 minutes, so a CI run takes about 45 minutes, over the 40 aimed at.
 
 ## Using it
 
