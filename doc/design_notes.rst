@@ -172,7 +172,8 @@ read_energy now reads the macro's metered twin, whose preamplifiers (VDDP), time
 input cells and wordline path (VDDW) have supplies of their own, and prints the energy of each
 part: the preamplifier tails (VDDP while PAE is high), the output resets (VDDP while PAE is low),
 the latch and restore (the column supply while PRE_N is high and low), the timer and the wordline
-path, and the charge drawn on VREF. With the first self-timed timer the read took 9.04 pJ at tt
+path, and the charge drawn on VREF. All figures in this entry but the CI one are read_energy runs at
+tt on the schematic sense amplifier. With the first self-timed timer the read took 9.04 pJ at tt
 (tails 4.62, output resets 1.14, latch 0.31, restore 1.41, timer 1.44, wordline 0.11 pJ). The
 preamplifiers now stop about 0.2 ns after the precharge restarts instead of 1.2 ns, which gives
 8.27 pJ (tails 4.17, resets 0.80, latch 0.31, restore 1.39, timer 1.48, wordline 0.11 pJ), from
