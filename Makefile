@@ -107,3 +107,9 @@ hold-bounce: build
 	echo "hold-bounce: reading a one at SN $$level V"; \
 	signoff sim signoff/daylong.toml hold_bounce --corner ss_cold,fs_hot --at sn_start=$$level \
 	  -j 2 --out build/hold_bounce
+
+# long records on the macro model at ff_hot, outside CI: 100 us hold of all 256 cells, 1 ms of refresh
+.PHONY: model-records
+
+model-records: build
+	signoff sim signoff/daylong.toml model_records --corner ff_hot --out build/model_records

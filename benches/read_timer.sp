@@ -35,11 +35,31 @@ xa13 rwl13 0 wle vdd 0 sg13g2_and2_1
 xa14 rwl14 0 wle vdd 0 sg13g2_and2_1
 xa15 rwl15 0 wle vdd 0 sg13g2_and2_1
 
+* word 0's read wordline: its buffer, 16 read devices and the wire
+xb0 rwl0_line rwl0 vdd 0 sg13g2_buf_4
+xcrwl rwl0_line 0 cparasitic c=12f
+xr0 0 0 rwl0_line 0 0 gc_cell
+xr1 0 0 rwl0_line 0 0 gc_cell
+xr2 0 0 rwl0_line 0 0 gc_cell
+xr3 0 0 rwl0_line 0 0 gc_cell
+xr4 0 0 rwl0_line 0 0 gc_cell
+xr5 0 0 rwl0_line 0 0 gc_cell
+xr6 0 0 rwl0_line 0 0 gc_cell
+xr7 0 0 rwl0_line 0 0 gc_cell
+xr8 0 0 rwl0_line 0 0 gc_cell
+xr9 0 0 rwl0_line 0 0 gc_cell
+xr10 0 0 rwl0_line 0 0 gc_cell
+xr11 0 0 rwl0_line 0 0 gc_cell
+xr12 0 0 rwl0_line 0 0 gc_cell
+xr13 0 0 rwl0_line 0 0 gc_cell
+xr14 0 0 rwl0_line 0 0 gc_cell
+xr15 0 0 rwl0_line 0 0 gc_cell
+
 * the operating point can rest on the BUSY latch's balance point at ss, 0 C and 1.03 V; start idle
 .ic v(xdut.busy)=0
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(rd) v(pae) v(pre_n) v(wle) v(sae)
+.save v(vdd) v(rd) v(pae) v(pre_n) v(wle) v(sae) v(rwl0_line)
 
 .control
 tran 10p 42n
@@ -48,6 +68,7 @@ let half = v(vdd)[0]/2
 meas tran pae_s trig v(rd) val=$&half rise=1 targ v(pae) val=$&half rise=1
 meas tran release_s trig v(rd) val=$&half rise=1 targ v(pre_n) val=$&half rise=1
 meas tran sae_s trig v(rd) val=$&half rise=1 targ v(sae) val=$&half rise=1
+meas tran rwl_s trig v(rd) val=$&half rise=1 targ v(rwl0_line) val=$&half rise=1
 meas tran restore_s trig v(rd) val=$&half rise=1 targ v(pre_n) val=$&half fall=1
 meas tran wle_off_s trig v(rd) val=$&half rise=1 targ v(wle) val=$&half fall=1
 meas tran pre_fall_t when v(pre_n)=$&half fall=1
@@ -58,6 +79,7 @@ meas tran pae_off_s trig v(rd) val=$&half rise=1 targ v(pae) val=$&half fall=1
 let pae_ns = pae_s*1e9
 let release_ns = release_s*1e9
 let sae_ns = sae_s*1e9
+let rwl_ns = rwl_s*1e9
 let restore_ns = restore_s*1e9
 let wle_off_ns = wle_off_s*1e9
 let margin_ns = (restore_s - sae_s)*1e9
@@ -76,6 +98,7 @@ let pre_pulses = mean(pre_steps gt 0.5)*(n-1)
 echo pae_ns = $&pae_ns
 echo release_ns = $&release_ns
 echo sae_ns = $&sae_ns
+echo rwl_ns = $&rwl_ns
 echo restore_ns = $&restore_ns
 echo wle_off_ns = $&wle_off_ns
 echo margin_ns = $&margin_ns

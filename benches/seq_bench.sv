@@ -1,0 +1,302 @@
+`timescale 1ns / 1ps
+
+module seq_bench;
+
+    // The design's own refresh figures are kept here rather than read from the
+    // RTL, so that the bench catches the RTL getting them wrong. The refresh
+    // counter runs free and a refresh never waits for a request, so every word
+    // is refreshed exactly every REFRESH_CYCLES x WORDS cycles.
+    localparam int  REFRESH_CYCLES = 24;
+    localparam int  WORDS = 16;
+    localparam real PERIOD = 20.0;
+    localparam real WORD_INTERVAL = REFRESH_CYCLES * WORDS * PERIOD;
+    localparam real TOLERANCE = 0.5;
+
+    localparam int  CYCLES = 24_000;
+    localparam real TIME_LIMIT = 1_000_000.0;
+
+    logic        clk = 1'b0, rst_n = 1'b1;
+    logic        req = 1'b0, we = 1'b0;
+    logic [3:0]  addr = '0;
+    logic [15:0] din = '0;
+    logic        ready, rd;
+    logic [15:0] dout, wwlen, rwlen, wdata, sdata;
+
+    daylong_sequencer sequencer (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .req   (req),
+        .we    (we),
+        .addr  (addr),
+        .din   (din),
+        .sdata (sdata),
+        .ready (ready),
+        .dout  (dout),
+        .wwlen (wwlen),
+        .rwlen (rwlen),
+        .wdata (wdata),
+        .rd    (rd)
+    );
+
+    daylong_model model (
+        .wwlen (wwlen),
+        .rwlen (rwlen),
+        .wdata (wdata),
+        .rd    (rd),
+        .sdata (sdata)
+    );
+
+    always #(PERIOD / 2) clk = !clk;
+
+    int failures = 0, reads_checked = 0;
+
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= 20)
+            $display("check failed at %0.1f ns: %s", $realtime, message);
+    endtask
+
+    // reference memory, from the writes issued
+    logic [15:0] memory [WORDS];
+    logic        written [WORDS];
+
+    initial
+        for (int word = 0; word < WORDS; word++)
+            written[word] = 1'b0;
+
+    // what each cycle must do, decided at the rising edge that starts it
+    typedef enum {IDLE, READ, WRITE, REFRESH_READ, REFRESH_WRITE} operation_t;
+
+    operation_t  operation = IDLE;
+    int          access_word = 0;
+    logic [15:0] access_data = '0;
+    realtime     cycle_start = 0.0;
+    logic        running = 1'b0, awake = 1'b0, taken = 1'b0;
+    int          refresh_word = -1;
+
+    // DOUT is loaded at the edge that ends the read cycle and sampled here at
+    // the edge after that, and must then hold until the next read's load
+    logic        dout_known = 1'b0, dout_fresh = 1'b0;
+    logic [15:0] dout_expected = '0;
+
+    always @(posedge clk) begin
+        if (running) begin
+            if (ready !== 1'b0 && ready !== 1'b1)
+                fail("READY unknown");
+
+            if (dout_known) begin
+                if (dout !== dout_expected)
+                    fail($sformatf("DOUT %h, expected %h", dout, dout_expected));
+                if (dout_fresh)
+                    reads_checked++;
+                dout_fresh = 1'b0;
+            end
+            if (operation == READ) begin
+                dout_expected = access_data;
+                dout_known    = 1'b1;
+                dout_fresh    = 1'b1;
+            end
+
+            if (ready === 1'b1)
+                awake = 1'b1;
+            taken = (ready === 1'b1) && req;
+
+            if (taken && we) begin
+                operation     = WRITE;
+                access_word   = addr;
+                access_data   = din;
+                memory[addr]  = din;
+                written[addr] = 1'b1;
+            end else if (taken) begin
+                operation   = READ;
+                access_word = addr;
+                access_data = memory[addr];
+                if (!written[addr])
+                    fail($sformatf("read of word %0d before any write", addr));
+            end else if (operation == REFRESH_READ) begin
+                operation   = REFRESH_WRITE;
+                access_word = refresh_word;
+            end else if (ready === 1'b0 && awake) begin
+                operation = REFRESH_READ;
+            end else begin
+                operation = IDLE;
+            end
+            cycle_start = $realtime;
+        end
+    end
+
+    // refresh cadence of every word
+    realtime last_refresh [WORDS];
+    realtime run_start = 0.0;
+    real     longest = 0.0;
+
+    // The first refresh of a word after the reset can lag by the cycles that the
+    // reset synchroniser takes, so it is held to a looser bound and left out of
+    // the longest interval.
+    localparam real FIRST_LAG = 4 * PERIOD;
+
+    task automatic refreshed(input int word, input realtime at);
+        real interval;
+        interval = at - last_refresh[word];
+        if (last_refresh[word] == run_start) begin
+            if (interval > WORD_INTERVAL + FIRST_LAG)
+                fail($sformatf("word %0d first refreshed %0.1f ns after the reset", word, interval));
+        end else begin
+            if (interval > longest)
+                longest = interval;
+            if (interval < WORD_INTERVAL - TOLERANCE || interval > WORD_INTERVAL + TOLERANCE)
+                fail($sformatf("word %0d refreshed after %0.1f ns", word, interval));
+        end
+        last_refresh[word] = at;
+    endtask
+
+    // gated clocks, once each in the first half of their cycle
+    int          rd_rises = 0, wwlen_rises = 0;
+    logic [15:0] wwlen_last = '0;
+
+    always @(posedge rd)
+        rd_rises++;
+
+    always @(wwlen) begin
+        for (int index = 0; index < WORDS; index++)
+            if (wwlen[index] === 1'b1 && wwlen_last[index] !== 1'b1)
+                wwlen_rises++;
+        wwlen_last = wwlen;
+    end
+
+    // word of a one-hot RWLEN, or -1
+    function automatic int one_hot_word(input logic [15:0] lines);
+        int found;
+        found = 0;
+        one_hot_word = -1;
+        for (int index = 0; index < WORDS; index++)
+            if (lines[index] === 1'b1) begin
+                found++;
+                one_hot_word = index;
+            end
+        if (found != 1 || $isunknown(lines))
+            one_hot_word = -1;
+    endfunction
+
+    always @(posedge clk) if (running) begin
+        #5;
+        case (operation)
+            READ: begin
+                if (rd !== 1'b1 || rwlen !== 16'(1) << access_word || wwlen !== '0)
+                    fail($sformatf("read of word %0d: RD %b RWLEN %h WWLEN %h", access_word, rd, rwlen, wwlen));
+            end
+            WRITE: begin
+                if (rd !== 1'b0 || rwlen !== '0 || wwlen !== 16'(1) << access_word || wdata !== access_data)
+                    fail($sformatf("write of %h to word %0d: RD %b RWLEN %h WWLEN %h WDATA %h",
+                                   access_data, access_word, rd, rwlen, wwlen, wdata));
+            end
+            REFRESH_READ: begin
+                refresh_word = one_hot_word(rwlen);
+                if (rd !== 1'b1 || refresh_word < 0 || wwlen !== '0)
+                    fail($sformatf("refresh read: RD %b RWLEN %h WWLEN %h", rd, rwlen, wwlen));
+            end
+            REFRESH_WRITE: begin
+                if (access_word < 0 || rd !== 1'b0 || rwlen !== '0 || wwlen !== 16'(1) << access_word)
+                    fail($sformatf("refresh write-back of word %0d: RD %b RWLEN %h WWLEN %h",
+                                   access_word, rd, rwlen, wwlen));
+                else begin
+                    if (written[access_word] && wdata !== memory[access_word])
+                        fail($sformatf("refresh write-back of word %0d: WDATA %h, expected %h",
+                                       access_word, wdata, memory[access_word]));
+                    refreshed(access_word, cycle_start);
+                end
+            end
+            default: begin
+                if (rd !== 1'b0 || rwlen !== '0 || wwlen !== '0)
+                    fail($sformatf("idle cycle: RD %b RWLEN %h WWLEN %h", rd, rwlen, wwlen));
+            end
+        endcase
+
+        #10;
+        if (rd !== 1'b0 || wwlen !== '0)
+            fail($sformatf("second half: RD %b WWLEN %h", rd, wwlen));
+
+        #4;
+        if (rd_rises != ((operation == READ || operation == REFRESH_READ) ? 1 : 0) ||
+            wwlen_rises != ((operation == WRITE || operation == REFRESH_WRITE) ? 1 : 0))
+            fail($sformatf("%0d RD and %0d WWLEN pulses in one cycle", rd_rises, wwlen_rises));
+        rd_rises    = 0;
+        wwlen_rises = 0;
+    end
+
+    // requests: every word written first, then random phases of back-to-back,
+    // mixed and sparse traffic; a request is held until it is taken
+    int seed = 7321;
+    int   rate = 8, phase_left = 0, filled = 0;
+    logic stopping = 1'b0;
+
+    function automatic logic chance(input int eighths);
+        chance = ($urandom % 8) < eighths;
+    endfunction
+
+    always @(negedge clk) if (running && !stopping) begin
+        if (taken || !req) begin
+            if (filled < WORDS) begin
+                if (taken)
+                    filled++;
+                req  <= filled < WORDS;
+                we   <= 1'b1;
+                addr <= filled;
+                din  <= $urandom;
+            end else begin
+                if (phase_left == 0) begin
+                    case ($urandom % 3)
+                        0:       rate = 8;
+                        1:       rate = 4;
+                        default: rate = 1;
+                    endcase
+                    phase_left = 100 + $urandom % 900;
+                end
+                req  <= chance(rate);
+                we   <= chance(3);
+                addr <= $urandom;
+                din  <= $urandom;
+            end
+        end
+        if (phase_left > 0)
+            phase_left--;
+    end
+
+    initial begin
+        void'($urandom(seed));
+
+        #5 rst_n = 1'b0;
+        #(3 * PERIOD + 1.0) rst_n = 1'b1;
+        run_start = $realtime;
+        for (int word = 0; word < WORDS; word++)
+            last_refresh[word] = run_start;
+        running = 1'b1;
+
+        repeat (CYCLES) @(posedge clk);
+        stopping = 1'b1;
+        @(negedge clk) req = 1'b0;
+        repeat (3) @(posedge clk);
+        #10;
+
+        // a word whose last refresh is too old fails, even if never refreshed
+        for (int word = 0; word < WORDS; word++) begin
+            real span;
+            span = cycle_start - last_refresh[word];
+            if (span > longest)
+                longest = span;
+            if (span > WORD_INTERVAL + TOLERANCE)
+                fail($sformatf("word %0d not refreshed for %0.1f ns", word, span));
+        end
+
+        $display("failures = %0d", failures);
+        $display("max_refresh_interval_us = %0.4f", longest / 1000.0);
+        $display("reads_checked = %0d", reads_checked);
+        $finish;
+    end
+
+    initial begin
+        #(TIME_LIMIT);
+        $fatal(1, "time limit of %0.0f ns reached", TIME_LIMIT);
+    end
+
+endmodule

@@ -1,0 +1,234 @@
+"""Parameters of the macro model from block runs at one corner, and its access time against the transistors'.
+
+Every run is made here, in SIGNOFF_DIR, from the project's block decks with the corner's header and
+cells included in front of them. The model (rtl/daylong_model.sv) then reads a one and a zero in
+Icarus, and the column's transistor read (benches/read_access.sp) reads the same at the same corner.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from measure.offset import DeckDecider, SearchError, SimulationError, bisect_offset, run_ngspice, write_spiceinit
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+READ_ALPHA = 1.3
+SN_LOW_V = 0.8
+SN_HIGH_V = 1.0
+SMALL_INPUT_MV = 20.0
+LARGE_INPUT_MV = 300.0
+
+# the floorplan's bitline wire: 16 cells at about 4 um pitch, 64 um of Metal2 at about 0.1 fF/um
+BITLINE_WIRE_FF = 6.4
+
+
+def read_figure(output, name):
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"expected one line '{name} = number', found {len(found)}")
+    if not re.fullmatch(NUMBER, found[0]):
+        raise SimulationError(f"'{name} = {found[0]}' is not a number")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is {value}")
+    return value
+
+
+def compose_deck(text, includes, replacements=()):
+    """The deck with the corner's includes after its title line, and relative includes made absolute."""
+    for old, new in replacements:
+        count = text.count(old)
+        if count != 1:
+            raise SimulationError(f"'{old}' occurs {count} times in the deck, expected once")
+        text = text.replace(old, new)
+    title, _, body = text.partition("\n")
+    body = re.sub(r"^\.include\s+(?!/)(\S+)", lambda match: f".include {ROOT / match.group(1)}", body,
+                  flags=re.MULTILINE)
+    head = "".join(f".include {path}\n" for path in includes)
+    return f"{title}\n{head}{body}"
+
+
+def threshold_from_currents(current_low, current_high, sn_low=SN_LOW_V, sn_high=SN_HIGH_V, alpha=READ_ALPHA):
+    """Threshold of I = k (V_SN - V_T)^alpha through two measured points."""
+    if not 0 < current_low < current_high:
+        raise ValueError(f"read currents {current_low} and {current_high} do not rise with the storage node")
+    ratio = (current_high / current_low) ** (1 / alpha)
+    return (sn_high - ratio * sn_low) / (1 - ratio)
+
+
+def droop_slope_v(high_v, high_rate, low_v, low_rate):
+    """Storage-node drop over which the droop rate of a held one falls e-fold."""
+    if not (high_v > low_v and high_rate > low_rate > 0):
+        raise ValueError(f"droop rates {high_rate} at {high_v} V and {low_rate} at {low_v} V do not fall with the level")
+    return (high_v - low_v) / math.log(high_rate / low_rate)
+
+
+def access_error_pct(model_ns, transistor_ns):
+    """Largest relative error of the model over the data values, in percent of the transistors' figure."""
+    if set(model_ns) != set(transistor_ns) or not model_ns:
+        raise ValueError("the model and the transistors must give the same data values")
+    errors = []
+    for value, measured in transistor_ns.items():
+        if measured <= 0:
+            raise ValueError(f"transistor access for {value} is {measured} ns")
+        errors.append(100 * abs(model_ns[value] - measured) / measured)
+    return max(errors)
+
+
+def model_parameter_lines(parameters):
+    return ",\n".join(f"        .{name} ({value:.6g})" for name, value in parameters.items()) + "\n"
+
+
+class Corner:
+    def __init__(self, workdir, header, netlist, stdcells, runner=run_ngspice):
+        self.workdir = pathlib.Path(workdir)
+        self.includes = [header, netlist, stdcells]
+        self.runner = runner
+
+    def run(self, name, deck, replacements=()):
+        text = compose_deck((ROOT / deck).read_text(), self.includes, replacements)
+        path = self.workdir / f"{name}.sp"
+        path.write_text(text)
+        return self.runner(path, self.workdir)
+
+
+def block_parameters(corner, vdd):
+    cell = corner.run("cell_low", "benches/gc_cell_leakage.sp")
+    cell_high = corner.run("cell_high", "benches/gc_cell_leakage.sp",
+                           [(f"vwbl4 wbl4_src 0 {SN_LOW_V}", f"vwbl4 wbl4_src 0 {SN_HIGH_V}")])
+    read_low = read_figure(cell, "read_ua")
+    read_high = read_figure(cell_high, "read_ua")
+    storage_ff = read_figure(cell, "c_sn_ff")
+    droop_low = read_figure(cell, "droop_mv_per_us")
+    write_device_pa = read_figure(cell, "write_device_leak_pa")
+
+    leakage = corner.run("leakage", "benches/model_leakage.sp")
+    slope = droop_slope_v(read_figure(leakage, "high_level_v"), read_figure(leakage, "droop_high_level_mv_per_us"),
+                          read_figure(leakage, "low_level_v"), read_figure(leakage, "droop_low_level_mv_per_us"))
+
+    timer = corner.run("timer", "benches/read_timer.sp")
+    rd_to_rwl = read_figure(timer, "rwl_ns")
+    rd_to_sae = read_figure(timer, "sae_ns")
+
+    small = corner.run("latch_small", "benches/sa_decision.sp")
+    large = corner.run("latch_large", "benches/sa_decision.sp",
+                       [(".param dv=0.02", f".param dv={LARGE_INPUT_MV / 1000:g}")])
+
+    bitline = corner.run("bitline", "benches/model_bitline.sp")
+
+    return {
+        "supply_v": vdd,
+        "one_written_v": read_figure(cell, "one_written_v"),
+        "one_droop_wbl_low_mv_per_us": droop_low,
+        "one_droop_wbl_high_mv_per_us": droop_low - write_device_pa / storage_ff,
+        "one_droop_slope_v": slope,
+        "zero_rise_wbl_high_mv_per_us": read_figure(cell, "zero_rise_mv_per_us"),
+        "read_current_ua": read_low,
+        "read_current_sn_v": SN_LOW_V,
+        "read_threshold_v": threshold_from_currents(read_low, read_high),
+        "read_alpha": READ_ALPHA,
+        "bitline_devices_ff": read_figure(bitline, "bitline_devices_ff"),
+        "bitline_wire_ff": BITLINE_WIRE_FF,
+        "decision_small_ns": read_figure(small, "decision_nominal_ns"),
+        "small_input_mv": SMALL_INPUT_MV,
+        "decision_large_ns": read_figure(large, "decision_nominal_ns"),
+        "large_input_mv": LARGE_INPUT_MV,
+        "rd_to_rwl_ns": rd_to_rwl,
+        "rwl_to_sae_ns": rd_to_sae - rd_to_rwl,
+    }
+
+
+def nominal_offset_mv(corner, fields, steps):
+    template = (ROOT / "benches" / "sa_offset.sp").read_text()
+    decider = DeckDecider(template, fields, corner.workdir, corner.runner)
+    # the bisection finds the RBL - VREF difference at which SDATA flips; the model takes
+    # VREF - RBL, so the sign turns
+    return -bisect_offset(decider, -40.0, 40.0, steps)
+
+
+def run_icarus(workdir, bench, parameters, timeout=300):
+    (workdir / "model_parameters.svh").write_text(model_parameter_lines(parameters))
+    image = workdir / f"{bench}.vvp"
+    sources = [ROOT / "rtl" / "daylong_model.sv", ROOT / "benches" / f"{bench}.sv"]
+    if bench == "model_records":
+        sources.insert(0, ROOT / "rtl" / "daylong_sequencer.sv")
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(workdir), "-o", str(image)]
+                                 + [str(path) for path in sources], capture_output=True, text=True)
+    (workdir / f"{bench}_compile.log").write_text(compile_run.stdout + compile_run.stderr)
+    if compile_run.returncode != 0:
+        raise SimulationError(f"iverilog failed on {bench}: {compile_run.stderr.strip()}")
+    try:
+        result = subprocess.run(["vvp", "-n", str(image)], cwd=workdir, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{bench} timed out after {timeout} s") from error
+    output = result.stdout + result.stderr
+    (workdir / f"{bench}.log").write_text(output)
+    if result.returncode != 0 or "FATAL" in output or "$finish called" not in output:
+        raise SimulationError(f"{bench} did not finish: {output.strip()[-300:]}")
+    return output
+
+
+def required(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.model",
+                                     description="macro model against the transistors at one corner")
+    parser.add_argument("--offset-steps", type=int, default=8)
+    parser.add_argument("--records", action="store_true",
+                        help="run the model's long records (100 us hold, 1 ms of refresh) instead of the access")
+    arguments = parser.parse_args(argv)
+
+    try:
+        workdir = pathlib.Path(required("SIGNOFF_DIR"))
+        header = required("SIGNOFF_HEADER")
+        netlist = required("SIGNOFF_NETLIST")
+        stdcells = (pathlib.Path(required("PDK_ROOT")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+                    / "sg13g2_stdcell.spice")
+        vdd = float(required("SIGNOFF_VDD"))
+        write_spiceinit(workdir, required("PDK_ROOT"))
+        corner = Corner(workdir, header, netlist, stdcells)
+
+        parameters = block_parameters(corner, vdd)
+        fields = {"HEADER": header, "NETLIST": netlist, "STDCELLS": stdcells}
+        parameters["offset_mv"] = nominal_offset_mv(corner, fields, arguments.offset_steps)
+        for name, value in parameters.items():
+            print(f"{name} = {value:.6g}")
+
+        if arguments.records:
+            output = run_icarus(workdir, "model_records", parameters, timeout=1800)
+            print(output.strip())
+            return 0
+
+        model = run_icarus(workdir, "model_read", parameters)
+        model_ns = {value: read_figure(model, f"model_access_{value}_ns") for value in ("one", "zero")}
+
+        column = corner.run("column_read", "benches/read_access.sp")
+        transistor_ns = {value: read_figure(column, f"access_{value}_ns") for value in ("one", "zero")}
+    except (SimulationError, SearchError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for value in ("one", "zero"):
+        print(f"model_access_{value}_ns = {model_ns[value]:.4f}")
+        print(f"transistor_access_{value}_ns = {transistor_ns[value]:.4f}")
+    print(f"model_access_ns = {max(model_ns.values()):.4f}")
+    print(f"transistor_access_ns = {max(transistor_ns.values()):.4f}")
+    print(f"access_error_pct = {access_error_pct(model_ns, transistor_ns):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
