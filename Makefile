@@ -46,11 +46,14 @@ build/seq/daylong_cosim.vvp: $(SEQ_SOURCES)
 	@mkdir -p build/seq
 	iverilog -g2012 -s daylong_cosim -o $@ $(SEQ_SOURCES)
 
-# the main job: the whole macro at tt, and one column's access time
+# the main job: one column's access time, then the whole macro at tt, each result as it comes
 .PHONY: macro
 
 macro: build
-	signoff sim signoff/daylong.toml macro_typical read_access --corner tt
+	@echo "macro: read_access at tt, one column reads a one and a zero at 0 and 70 C (two ngspice runs of about 2 minutes)"
+	signoff sim signoff/daylong.toml read_access --corner tt --out build/macro/read_access
+	@echo "macro: macro_typical at tt, the whole macro and the co-simulated sequencer write and read both patterns (one ngspice run of about 15 to 20 minutes)"
+	signoff sim signoff/daylong.toml macro_typical --corner tt --out build/macro/macro_typical
 
 # sense amplifier drawn in Magic by its script; the GDS is written here, never committed
 .PHONY: layout

@@ -161,6 +161,22 @@ module daylong_clock_gate (
 
     logic enable_latched;
 
+`ifdef SYNTHESIS
+    // kit cells in place of the model below, because synthesis turns an
+    // always_latch with reset into a latch whose gate is clk nand rst_n
+    sg13g2_dllrq_1 latch (
+        .D       (enable),
+        .GATE_N  (clk),
+        .RESET_B (rst_n),
+        .Q       (enable_latched)
+    );
+
+    sg13g2_and2_1 gate (
+        .A (clk),
+        .B (enable_latched),
+        .X (gated)
+    );
+`else
     always_latch begin
         if (!rst_n)
             enable_latched = 1'b0;
@@ -169,5 +185,6 @@ module daylong_clock_gate (
     end
 
     assign gated = clk & enable_latched;
+`endif
 
 endmodule
