@@ -201,6 +201,11 @@ def main(argv=None):
         write_spiceinit(workdir, required("PDK_ROOT"))
         corner = Corner(workdir, header, netlist, stdcells)
 
+        # the transistors first, so that a lost read ends the bench before the block runs
+        if not arguments.records:
+            column = corner.run("column_read", "benches/read_access.sp")
+            transistor_ns = {value: read_figure(column, f"access_{value}_ns") for value in ("one", "zero")}
+
         parameters = block_parameters(corner, vdd)
         fields = {"HEADER": header, "NETLIST": netlist, "STDCELLS": stdcells}
         parameters["offset_mv"] = nominal_offset_mv(corner, fields, arguments.offset_steps)
@@ -214,9 +219,6 @@ def main(argv=None):
 
         model = run_icarus(workdir, "model_read", parameters)
         model_ns = {value: read_figure(model, f"model_access_{value}_ns") for value in ("one", "zero")}
-
-        column = corner.run("column_read", "benches/read_access.sp")
-        transistor_ns = {value: read_figure(column, f"access_{value}_ns") for value in ("one", "zero")}
     except (SimulationError, SearchError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
