@@ -387,3 +387,43 @@ misses are the ones open in signoff/pending. An earlier crossing run, with the l
 dummies both on DP, could not time the latch at ff at all; that drawing was replaced. At ss, 0 C
 and 1.03 V the read timer bench first started with its BUSY latch at its balance point (PAE at
 0.77 V at the operating point), so its first read was not timed; the bench now starts the latch idle.
+
+Model reads the previous word
+-----------------------------
+The first version of the macro model took RWLEN at RD's rising edge. In Icarus that is the same
+time step in which the sequencer's registers load the new RWLEN, so the model read the word of the
+cycle before (or none), and seq_bench counted 24,567 failures. In the circuit the word is selected
+when RWL rises, about 4.5 ns after RD at tt, so the model now takes the word after rd_to_rwl_ns, and
+writes a word with the data on its bitline when WWLEN falls. seq_bench then counted none.
+
+Retention in the model
+----------------------
+With each held one drooping at the rate gc_cell_leakage measures at the written level, the model's
+100 us hold at ff_hot (make model-records) lost every stored one, 256 of its 512 bits: 8.5 mV/us
+for 100 us took them to 0.44 V, below the read device's threshold. The transistors keep the one
+(retention, retention_100us_stretch met at ff_hot), because the storage device's gate tunnelling
+and the write device's leakage fall about exponentially as the node drops. The bench model_leakage
+measures the droop of a held one at vdd and at vdd - 0.5 V (10.1 and 0.67 mV/us at ff_hot, a drop
+of 0.18 V for each e-fold of the rate), and the model integrates that law. It then predicts a droop
+of 120 mV after 20 us at ff_hot, against 127 mV in the transistor retention run of the clean-clone CI
+run of commit 87b7791, and no error after the 100 us hold. With ``uic`` the leakage bench started
+every other node at 0 V and drained the storage nodes into their capacitor's inner nodes; it now
+starts from the operating point with the storage nodes set by ``.ic``.
+
+Wire-load slip on the read bitline
+----------------------------------
+The read timer fires SAE from its replica, so the access time from RWL to SDATA hardly depends on
+the bitline's own capacitance. With the bitline wire estimate ten times too large (64 fF instead
+of 6.4 fF) the model bench at ss_cold gave a transistor access of 4.03 ns against 4.10 ns with the
+right estimate, and the model agreed within 3.5%, so such a slip is not caught by
+model_access_agreement. The planted fault fault_rbl_wire types the estimate in picofarads (6.4 pF):
+a stored one then discharges its bitline too slowly to pass VREF by SAE, the transistor read returns
+a zero while the model reads the one, and the model bench fails at every corner. A slip between
+the two is seen only as a smaller read margin, which read_margin and the retention runs judge.
+
+Icarus and $countones
+---------------------
+Icarus Verilog 13 miscounts ``$countones`` of an expression (8 for ``$countones(a & ~b)`` with
+a = 2 and b = 0, and garbage for an expression holding a function call), which made seq_bench report
+extra WWLEN pulses and model_records report errors on reads that were right. Both benches count
+the bits of a plain variable.
