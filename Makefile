@@ -116,3 +116,9 @@ hold-bounce: build
 
 model-records: build
 	signoff sim signoff/daylong.toml model_records --corner ff_hot --out build/model_records
+
+# sequencer through the kit's stock OpenROAD flow, into build/flow
+.PHONY: flow
+
+flow:
+	bash flow/seq_flow.sh build/flow

@@ -427,3 +427,27 @@ Icarus Verilog 13 miscounts ``$countones`` of an expression (8 for ``$countones(
 a = 2 and b = 0, and garbage for an expression holding a function call), which made seq_bench report
 extra WWLEN pulses and model_records report errors on reads that were right. Both benches count
 the bits of a plain variable.
+
+Clock gates in the stock flow
+-----------------------------
+With the clock gate written as an ``always_latch`` with reset and an AND, Yosys with read_slang made
+17 latches whose gate was the NAND of CLK and the synchronised reset, and the flow's hold repair
+then put about 10 ns of delay cells on that reset. Under ``SYNTHESIS`` the gate is now the kit's
+latch with an active-low gate and reset (sg13g2_dllrq_1) and an sg13g2_and2_1, and the simulated
+model is unchanged. The kit's sg13g2_lgcp_1 is marked dont_use in its Liberty. OpenSTA infers a
+clock-gating check only where the gated clock reaches a register, and RD and WWLEN end at ports, so
+flow/daylong_sequencer.sdc gives each AND a data check (enable settled before CLK rises, held until
+CLK falls) with a multicycle pair that makes the checks meet the right edges; without it they read
+-10.7 ns. With CTS_BUF_DISTANCE = 100 the root buffer of the clock tree drove 16 leaf buffers, past
+the Liberty's fanout limit of 8; 50 leaves no fanout, slew or capacitance violation.
+
+Read loop in the flow's constraints
+-----------------------------------
+RD's rising edge is a generated clock at the RD port, and SDATA's input delay against it is the
+slowest RD-to-SDATA delay of read_margin (12.01 ns, ss_cold at 70 C, 1.03 V at the devices) as its
+maximum and the fastest (4.65 ns, ff at 0 C, 1.37 V at the devices) as its minimum. read_margin
+measures to the output of the sequencer's input cell, so the flow counts that cell twice, which is
+safe for setup and a few tens of ps optimistic for hold, against a hold slack of 4.7 ns on those
+paths. The fast run at 0 C and 1.37 V gave a strobe margin of 1.48 ns, below the 1.5 ns of the
+project's row read_margin_strobe, which is judged at the bounce's low edge only; SDATA then settles
+1.48 ns before SAE falls.

@@ -1,0 +1,140 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+out=${1:-${SIGNOFF_DIR:-}}
+if [ -z "$out" ]; then
+    echo "seq_flow: give a run folder or set SIGNOFF_DIR" >&2
+    exit 2
+fi
+out=$(realpath -m "$out")
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+platform=ihp-sg13g2
+design=daylong_sequencer
+start=$(date +%s)
+
+for tool in make yosys openroad python3; do
+    command -v "$tool" > /dev/null || { echo "seq_flow: $tool not found" >&2; exit 2; }
+done
+[ -f "$flow_home/Makefile" ] || { echo "seq_flow: no ORFS at $flow_home" >&2; exit 2; }
+
+case "$out/" in
+    "$root"/build/*) ;;
+    "$root"/*) echo "seq_flow: $out is inside the source tree" >&2; exit 2 ;;
+esac
+case "$out/" in
+    "$flow_home"/*) echo "seq_flow: $out is inside FLOW_HOME" >&2; exit 2 ;;
+esac
+
+mkdir -p "$out"
+
+# a fresh run every time, so that make never keeps a stale stage
+rm -rf "$out/logs" "$out/objects" "$out/results" "$out/reports" "$out/timing"
+
+# design configuration
+cat > "$out/config.mk" <<EOF
+export DESIGN_NAME = $design
+export DESIGN_NICKNAME = $design
+export PLATFORM = $platform
+
+export VERILOG_FILES = $root/rtl/daylong_sequencer.sv
+export SDC_FILE = $root/flow/daylong_sequencer.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.60
+
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 50
+
+export MAKE_TRACKS = $root/flow/make_tracks.tcl
+export FASTROUTE_TCL = $root/flow/fastroute.tcl
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export NUM_CORES = 1
+EOF
+
+results=$out/results/$platform/$design/base
+logs=$out/logs/$platform/$design/base
+
+# stock flow up to the final database and its extracted parasitics, without the GDS
+(
+    cd "$out"
+    make -f "$flow_home/Makefile" \
+        DESIGN_CONFIG="$out/config.mk" WORK_HOME="$out" FLOW_HOME="$flow_home" NUM_CORES=1 \
+        "$logs/6_report.log"
+) > "$out/flow.log" 2>&1 || {
+    tail -n 40 "$out/flow.log" >&2
+    echo "seq_flow: the flow failed, see $out/flow.log" >&2
+    exit 1
+}
+
+for file in 6_final.odb 6_final.spef; do
+    [ -s "$results/$file" ] || { echo "seq_flow: $results/$file is missing" >&2; exit 1; }
+done
+
+# detailed-routing violations, from the router's own metrics
+route_metrics=$logs/5_2_route.json
+[ -s "$route_metrics" ] || { echo "seq_flow: $route_metrics is missing" >&2; exit 1; }
+route_violations=$(python3 - "$route_metrics" <<'EOF'
+import json, sys
+metrics = json.load(open(sys.argv[1]))
+print(int(metrics["detailedroute__route__drc_errors"]))
+EOF
+) || { echo "seq_flow: no violation count in $route_metrics" >&2; exit 1; }
+
+# sign-off timing, one corner loaded at a time
+mkdir -p "$out/timing"
+declare -A liberty=(
+    [slow]=$flow_home/platforms/$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+    [fast]=$flow_home/platforms/$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+)
+for corner in slow fast; do
+    [ -s "${liberty[$corner]}" ] || { echo "seq_flow: ${liberty[$corner]} is missing" >&2; exit 1; }
+    rm -f "$out/timing/$corner.txt"
+    (
+        cd "$out/timing"
+        TIMING_CORNER=$corner TIMING_LIBERTY=${liberty[$corner]} \
+        TIMING_RESULTS=$results TIMING_SDC=$root/flow/daylong_sequencer.sdc \
+        TIMING_OUT=$out/timing \
+            openroad -no_init -no_splash -threads 1 -exit "$root/flow/seq_timing.tcl"
+    ) > "$out/timing/$corner.log" 2>&1 || {
+        tail -n 20 "$out/timing/$corner.log" >&2
+        echo "seq_flow: timing at $corner failed, see $out/timing/$corner.log" >&2
+        exit 1
+    }
+    if grep -E '^\[ERROR|^Error' "$out/timing/$corner.log" >&2; then
+        echo "seq_flow: openroad reported errors at $corner" >&2
+        exit 1
+    fi
+done
+
+# figures
+number='^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'
+figure() {
+    local value
+    value=$(sed -n "s/^$2 = //p" "$out/timing/$1.txt" 2>/dev/null | head -n 1)
+    if ! [[ $value =~ $number ]]; then
+        echo "seq_flow: no $2 in $out/timing/$1.txt" >&2
+        exit 1
+    fi
+    echo "$value"
+}
+setup_slow=$(figure slow setup_slack)
+hold_slow=$(figure slow hold_slack)
+setup_fast=$(figure fast setup_slack)
+hold_fast=$(figure fast hold_slack)
+cells=$(figure slow cells)
+area=$(figure slow area_um2)
+[[ $route_violations =~ $number ]] || { echo "seq_flow: unparsed violation count" >&2; exit 1; }
+
+echo "sequencer: $cells cells, $area um2 of cell area, $(( $(date +%s) - start )) s of wall time"
+echo "route_violations = $route_violations"
+echo "setup_slack_slow_ns = $setup_slow"
+echo "hold_slack_slow_ns = $hold_slow"
+echo "setup_slack_fast_ns = $setup_fast"
+echo "hold_slack_fast_ns = $hold_fast"

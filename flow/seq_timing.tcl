@@ -1,0 +1,80 @@
+set corner $::env(TIMING_CORNER)
+set results $::env(TIMING_RESULTS)
+set out $::env(TIMING_OUT)
+
+read_liberty $::env(TIMING_LIBERTY)
+read_db $results/6_final.odb
+read_spef $results/6_final.spef
+read_sdc $::env(TIMING_SDC)
+set_propagated_clock [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# reports
+set report $out/$corner.rpt
+report_checks -path_delay max -group_path_count 5 -fields {slew cap input_pins} -digits 3 > $report
+report_checks -path_delay min -group_path_count 5 -fields {slew cap input_pins} -digits 3 >> $report
+report_checks -through [get_ports {sdata[*]}] -path_delay max -format full_clock_expanded -digits 3 >> $report
+report_checks -through [get_ports {sdata[*]}] -path_delay min -format full_clock_expanded -digits 3 >> $report
+report_checks -to [get_pins -hierarchical *.gate/B] -path_delay max -format full_clock_expanded -digits 3 >> $report
+report_checks -to [get_pins -hierarchical *.gate/B] -path_delay min -format full_clock_expanded -digits 3 >> $report
+report_check_types -max_slew -max_capacitance -max_fanout -violators >> $report
+report_clock_properties >> $report
+
+# the read loop must start at the read strobe, at both edges of the check
+foreach delay {max min} {
+  for {set bit 0} {$bit < 16} {incr bit} {
+    sta::redirect_string_begin
+    report_checks -from [get_ports "sdata\[$bit\]"] -path_delay $delay
+    set text [sta::redirect_string_end]
+    if { ![regexp {input port clocked by read_strobe} $text] } {
+      error "sdata\[$bit\] is not timed from read_strobe ($delay)"
+    }
+  }
+}
+
+# and each clock gate must hold its enable to both edges of clk
+set enables [get_pins -hierarchical *.gate/B]
+if { [llength $enables] != 17 } {
+  error "expected 17 clock-gate enables, found [llength $enables]"
+}
+foreach enable $enables {
+  foreach delay {max min} {
+    sta::redirect_string_begin
+    report_checks -to $enable -path_delay $delay
+    set text [sta::redirect_string_end]
+    if { ![regexp {data to data check clocked by clk} $text] } {
+      error "[get_full_name $enable] has no $delay check against clk"
+    }
+  }
+}
+
+# figures
+set setup [sta::time_sta_ui [sta::worst_slack_cmd max]]
+set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
+foreach slack [list $setup $hold] {
+  if { abs($slack) > 1e6 } {
+    error "no constrained path at $corner"
+  }
+}
+
+set cells 0
+set area 0.0
+set block [ord::get_db_block]
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if { [$master isFiller] || [$master getType] == "CORE_WELLTAP" } {
+    continue
+  }
+  incr cells
+  set area [expr { $area + [$master getWidth] * [$master getHeight] }]
+}
+set dbu [$block getDbUnitsPerMicron]
+set area [expr { $area / ($dbu * $dbu) }]
+
+set figures [open $out/$corner.txt w]
+puts $figures "setup_slack = [format %.4f $setup]"
+puts $figures "hold_slack = [format %.4f $hold]"
+puts $figures "cells = $cells"
+puts $figures "area_um2 = [format %.1f $area]"
+close $figures
