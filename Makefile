@@ -122,3 +122,9 @@ model-records: build
 
 flow:
 	bash flow/seq_flow.sh build/flow
+
+# datasheet plots, outside CI: the last signoff run, make sweep-bounce, make model-records and make layout
+.PHONY: plots
+
+plots: build
+	python3 doc/make_plots.py --simulate --build build

@@ -25,6 +25,9 @@ SN_HIGH_V = 1.0
 SMALL_INPUT_MV = 20.0
 LARGE_INPUT_MV = 300.0
 
+# VREF as every bench drives it
+REFERENCE_BELOW_SUPPLY_V = 0.3
+
 # the floorplan's bitline wire: 16 cells at about 4 um pitch, 64 um of Metal2 at about 0.1 fF/um
 BITLINE_WIRE_FF = 6.4
 
@@ -125,6 +128,7 @@ def block_parameters(corner, vdd):
 
     return {
         "supply_v": vdd,
+        "reference_below_supply_v": REFERENCE_BELOW_SUPPLY_V,
         "one_written_v": read_figure(cell, "one_written_v"),
         "one_droop_wbl_low_mv_per_us": droop_low,
         "one_droop_wbl_high_mv_per_us": droop_low - write_device_pa / storage_ff,
