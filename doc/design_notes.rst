@@ -451,3 +451,18 @@ safe for setup and a few tens of ps optimistic for hold, against a hold slack of
 paths. The fast run at 0 C and 1.37 V gave a strobe margin of 1.48 ns, below the 1.5 ns of the
 project's row read_margin_strobe, which is judged at the bounce's low edge only; SDATA then settles
 1.48 ns before SAE falls.
+
+Read-noise estimate
+-------------------
+ngspice has no periodic noise analysis, so read_noise estimates the read noise with ``.noise`` at
+the sensing instant: PAE, PRE_N and SAE high, RBL and VREF at vdd - 0.3 V. The latch's first stage
+has no DC point while it integrates, so each of its drains is held at 0.2 V through a 1 MH inductor,
+which fixes the operating point and leaves the drains free at noise frequencies (0.1 or 0.3 V moves
+the result by less than 0.2%). The noise is integrated from 1 Hz to 1/(2T), where T is the time from
+the precharge release to SAE, from a copy of the read timer in the same deck (1.0 ns at ff_hot to
+2.9 ns at ss_cold). Starting the band at 50 MHz instead reads 13% lower at tt. The bitline's own
+reset noise at the release (about 0.19 mV on 110 fF) is not included. Three failures were met on the
+way: the band edge held in a vector was lost to the next analysis's plot ('frequency of 0 is
+invalid') and is now a variable; a ``.save`` line kept the noise vectors from being saved; and
+ngspice's square root of a negative power echoed as 0, so a spectral density that is not positive now
+stops the run with a division by zero rather than print a wrong zero.
