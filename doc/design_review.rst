@@ -56,7 +56,7 @@ built yet are named with the part that will bring them and stand in signoff/pend
        nanoseconds of the cycle, so an instant such as SAE sees one edge direction only.
      - major
      - The bounce period is 27 ns, prime to the clock, with rise to fall 13.5 ns.
-     - row bounce_bit_errors; make sweep-bounce (pending)
+     - row bounce_bit_errors; make sweep-bounce
    * - DR6
      - At ss_cold a replica of 1.5 C_RBL fires SAE before a one at SN 0.7 V has pulled RBL 375 mV
        low. The WBL coupling of a one written at the bounce's low edge and the VREF dip of eight
@@ -64,7 +64,7 @@ built yet are named with the part that will bring them and stand in signoff/pend
      - major
      - The replica is loaded with about 2.5 C_RBL, the cell gives at least 20 uA at SN 0.8 V at
        ss_cold, and the VREF decoupling is sized for a dip under 5 mV.
-     - row retention_20us, vref_dip_mv printed by read_access, make hold-bounce (pending)
+     - row retention_20us, vref_dip_mv printed by read_access, make hold-bounce
    * - DR7
      - The lv storage gate tunnels. With the write device's leakage on a 3 fF node, SN falls 0.45
        to 0.85 V in 20 us at ff_hot.
@@ -112,7 +112,7 @@ built yet are named with the part that will bring them and stand in signoff/pend
      - major
      - The flow constrains RD through the analog part to SDATA as one half-cycle path, using the
        slowest RD-to-SDATA delay measured under bounce, so that setup slack covers the whole loop.
-     - seq_flow (pending, with the flow)
+     - seq_flow, its four slack rows
    * - DR13
      - At ss_cold the read loop took 9.0 of the 10 ns half cycle before any bounce (release 5.15 ns,
        SAE 8.03 ns and SDATA 8.98 ns after RD), so under bounce eight of the 32 reads of macro_bounce
@@ -175,7 +175,7 @@ built yet are named with the part that will bring them and stand in signoff/pend
      - The flow constrains RD's rising edge to SDATA as a one-cycle path less the register's setup,
        with the slowest delay measured under bounce as its maximum and the delay at ff, 0 C and
        vdd + 0.05 V as its minimum.
-     - seq_flow (pending, with the flow)
+     - seq_flow, its four slack rows
    * - DR20
      - Metering the preamplifiers on a supply of their own separates their loads from the latch,
        whose PMOS input pair forms a current mirror with those loads, and a split well would break
@@ -191,7 +191,7 @@ built yet are named with the part that will bring them and stand in signoff/pend
      - minor
      - DOUT is loaded at the rising edge that ends the read cycle and the README's port table says
        so. The stimulus checks DOUT in the second half of the cycle after the read.
-     - macro_typical, macro_bounce, cosim_smoke; model and seq_bench (pending)
+     - macro_typical, macro_bounce, cosim_smoke, model, seq_bench
    * - DR22
      - In the first self-timed cut, HOLD_N fell about 1.6 ns after SAE at ss_cold, short of the
        2 ns that the decision budget allows, and the long release, hold and end chains recovered as
@@ -221,7 +221,7 @@ built yet are named with the part that will bring them and stand in signoff/pend
        one drooped to the edge of the budget, which gives the latch far less than 20 mV.
      - major
      - Not built. The hold stays as it is.
-     - bench read_margin; make hold-bounce and make sweep-bounce (pending)
+     - bench read_margin; make hold-bounce and make sweep-bounce
    * - DR25
      - The same proposal's hold chain takes three of its five slow edges from long NMOS, while the
        latch's decision rests on its PMOS first stage, so at fs_hot the hold shrinks as the
@@ -229,4 +229,4 @@ built yet are named with the part that will bring them and stand in signoff/pend
      - major
      - Not built, with DR24. A later hold chain whose slow edges track the PMOS first stage is an
        option.
-     - make sweep-bounce (pending)
+     - make sweep-bounce
