@@ -65,6 +65,33 @@ Every delay stage of the timer is slow in its firing direction only, and the rel
 cleared at once when BUSY falls, so the timer is ready for the next RD within a gate delay or two of
 the end of the read.
 
+## Sequencer
+
+RST_N clears every register and the latches of the clock gates asynchronously, so every output
+(READY, DOUT, WWLEN, RWLEN, WDATA, RD) is known and low within 1 ns of RST_N falling, without a
+clock edge. The release passes through two synchronising flip-flops, so READY rises after the third
+rising edge of CLK that follows RST_N's rise, and the first request is taken at the fourth. A
+refresh starts every 24 cycles, in turn through the 16 words, and no request delays it, so each
+word is refreshed every 384 cycles (7.68 us at 50 MHz).
+
+| bench | what it checks |
+|---|---|
+| seq_reset | From power-up with every register and latch unknown, RST_N is asserted between clock edges. Every output bit is checked every nanosecond after the release, through about 1,600 cycles of random requests and refreshes, and through eleven more resets, asserted during a read, a write, a refresh read and a refresh write-back, between edges and at the edge that ends the cycle, and once with the clock stopped. Any x or z bit counts. |
+| seq_bench | The sequencer drives the real-number model for 24,000 cycles after writing all 16 words, with random traffic from a fixed seed in phases of back-to-back, mixed and sparse requests, each held until READY takes it. Every cycle, RD, RWLEN, WWLEN and WDATA must match the request taken or the refresh due, as a single pulse of each gated clock, and the write-back data must equal the reference memory. DOUT is checked against that memory at the edge after it is loaded, and must hold through refreshes until the next read. Every word must be refreshed exactly every 384 cycles. |
+| seq_flow | The kit's stock OpenROAD flow (flow/seq_flow.sh): synthesis with read_slang, placement, clock tree, routing, then timing of the routed sequencer with the slow and the fast Liberty, one at a time, with a 5% derate. flow/daylong_sequencer.sdc times RD's rising edge through the analog read to SDATA as one path, with the slowest and fastest RD-to-SDATA delays of read_margin. |
+
+## Macro model
+
+rtl/daylong_model.sv has the sequencer-side ports of the analog part and holds each storage node as
+a voltage that droops by the measured law. A read discharges the bitline of a stored one with the
+cell's read current until SAE, and the latch decides on VREF - RBL less the offset, in a time that
+grows with the logarithm of its input. The bench model measures its parameters at each corner from
+the block decks (gc_cell_leakage, model_leakage, read_timer, sa_decision at 20 and 300 mV,
+model_bitline and a bisection of the offset), runs the model's read of a one and a zero in Icarus
+and the column's transistor read of the same corner, and prints both access times and the error.
+`make model-records` runs the records too long for CI on the model at ff_hot: a 100 us hold of all
+256 cells with the clock stopped and 1 ms of refresh through the sequencer.
+
 ## Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone of commit 87b7791, which
@@ -155,8 +182,9 @@ the project's benches against the specification's limits in signoff/daylong.limi
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending, each with its reason.
 
-The project needs ngspice, xschem, Icarus Verilog, Magic, KLayout's Python module and signoff, and
-the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk).
+The project needs ngspice, xschem, Icarus Verilog, Magic, KLayout's Python module, Yosys with
+read_slang, OpenROAD and OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), and signoff,
+and the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk).
 
 | command | what it does |
 |---|---|
@@ -167,6 +195,9 @@ the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk).
 | `make sweep-bounce` | one column's reads with a bounce edge at the release and at SAE, rising and falling, at every corner |
 | `make hold-bounce` | a one written at the bounce's low edge, held one refresh interval at ff_hot, read under those edges at ss_cold and fs_hot |
 | `make crossings` | each block's shortest bench at ss, 0 C, 1.03 V, at ff, 70 C, 1.08 V, and with the passives against the transistors |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow, with its route violations and slacks |
+| `make model-records` | the model's 100 us hold of all 256 cells and 1 ms of refresh at ff_hot, into build/model_records |
+| `make plots` | the datasheet's plots in doc/plots, from the last `make test`, `make sweep-bounce`, `make model-records` and `make layout`; it runs the read_waveforms bench first and needs matplotlib (`python3 -m pip install matplotlib`) |
 
 ## Layout of the sources
 
@@ -175,9 +206,10 @@ the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk).
 | xschem/ | leaf schematics: gc_cell, wwl_driver, write_driver, rbl_precharge, sa_preamp, sa_latch, sense_amp, and read_timer, typed out by make_read_timer.py from its device table |
 | layout/ | sense_amp.py, which draws the sense amplifier in Magic |
 | spice/ | column.spice and daylong_analog.spice, typed out by make_column.py and make_analog.py |
-| rtl/ | daylong_sequencer.sv and the co-simulation wrapper daylong_cosim.sv with the macro benches' stimulus |
-| benches/ | ngspice decks; macro_rig.inc and column_rig.inc are typed out by make_macro.py and make_rig.py |
-| measure/ | offset bisection, bit-error counting, energy integration and the kit-rule measurement, with tests in tests/ |
+| rtl/ | daylong_sequencer.sv, the real-number model daylong_model.sv, and the co-simulation wrapper daylong_cosim.sv with the macro benches' stimulus |
+| flow/ | seq_flow.sh, the sequencer's constraints and the flow's track and routing settings |
+| benches/ | ngspice decks, the Icarus benches of the sequencer and the model, and their runner run_icarus.sh; macro_rig.inc and column_rig.inc are typed out by make_macro.py and make_rig.py |
+| measure/ | offset bisection, bit-error counting, energy integration, the model's parameters and agreement, and the kit-rule measurement, with tests in tests/ |
 | signoff/ | daylong.toml, sense_amp.toml, the locked limits, the pending list, and crossings/ for the crossings outside CI |
 | tests/ | unit tests, the inputs they write in tests/cases/, and the planted faults' patches in tests/faults/ |
-| doc/ | design review, design notes |
+| doc/ | datasheet, design review, design notes, and make_plots.py with the plots it made in doc/plots |
