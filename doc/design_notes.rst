@@ -466,3 +466,12 @@ way: the band edge held in a vector was lost to the next analysis's plot ('frequ
 invalid') and is now a variable; a ``.save`` line kept the noise vectors from being saved; and
 ngspice's square root of a negative power echoed as 0, so a spectral density that is not positive now
 stops the run with a division by zero rather than print a wrong zero.
+
+Model records
+-------------
+make model-records measured the model's parameters at ff_hot (extracted sense amplifier) and ran its
+two records. In the 100 us hold of all 256 cells with the clock stopped, once with every write
+bitline low and once with every one high, no bit of the 512 read was wrong; the lowest one was
+0.972 V and the highest zero 0.132 V, against a weakest readable one of 0.644 V at that corner. In
+1 ms of refresh through the sequencer (50,000 cycles), no bit was wrong and no one fell below
+1.233 V.
