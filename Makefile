@@ -52,7 +52,7 @@ build/seq/daylong_cosim.vvp: $(SEQ_SOURCES)
 macro: build
 	@echo "macro: read_access at tt, one column reads a one and a zero at 0 and 70 C (two ngspice runs of about 2 minutes)"
 	signoff sim signoff/daylong.toml read_access --corner tt --out build/macro/read_access
-	@echo "macro: macro_typical at tt, the whole macro and the co-simulated sequencer write and read both patterns (one ngspice run of about 15 to 20 minutes)"
+	@echo "macro: macro_typical at tt, the whole macro and the co-simulated sequencer write and read both patterns (one ngspice run of about 20 minutes)"
 	signoff sim signoff/daylong.toml macro_typical --corner tt --out build/macro/macro_typical
 
 # sense amplifier drawn in Magic by its script; the GDS is written here, never committed
