@@ -267,7 +267,24 @@ inner nodes saved). Attempts, on the schematic at ss_cold and fs_hot:
    2.87 at ss_cold and from 2.07 to 2.02 at fs_hot, too little for the extracted 3.23 and close to
    the lower row at fs_hot.
 
-None was kept. Both rows stay open in signoff/pending.
+None was kept. A fourth attempt aimed at the extracted netlist. Direct ngspice runs of the bench's
+netlist at ss_cold showed the gain's ratio still falling 0.1 ns before SAE (4.44, 3.68 and 3.24 at
+1.0, 0.5 and 0.1 ns before it, and 2.75, 2.36 and 2.17 at fs_hot), and the latch's second stage
+firing only once DP reached about 0.6 V, which DP approached at 0.73 V/ns against 1.3 V/ns on the
+schematic. Removing every wiring capacitor on DP and DN from the netlist gave 1.10 ns; no single group
+of them (to the supplies, to SAE_N, to SAE, between DP and DN, to the preamplifier's outputs) was
+worth more than 0.12 ns. More tail current settles the preamplifier's outputs sooner and lowers their
+common mode, which also drives the latch's PMOS first stage harder. The tail switch was shortened from
+l = 2 um to 1.6 um, the cross-coupled pair widened from 0.75 to 0.8 um to keep the gain at fs_hot, and
+the latch's input pair shortened from l = 0.35 to 0.3 um, with the drawing moved to suit. On the
+extracted netlist (sa_decision, one signoff sim run a corner) the gain is then 2.02 (fs_hot) to 2.92
+(ss_cold) and the decision time 0.67 (ff_hot) to 1.45 ns (ss_cold), kickback 2.1 to 5.4 mV, the
+offset sigma at fs_hot 3.69 mV over 30 seeds, and the read at tt takes 9.52 pJ, the tails rising
+from 4.10 to 5.12 pJ. This attempt was kept. The gain's ratio between ss_cold and fs_hot stayed at
+1.44 to 1.52 for every size tried, so the window of 2 to 3 leaves about 1% at fs_hot. The first
+drawing of the wider cross-coupled pair gave 21 Magic DRC errors, where its gate pads and contact
+metal came too close to the new diffusion edge; the row was drawn 0.05 um lower and the tail's
+contact joined to its track by a metal1 jog.
 
 Bounce edges at the release and at SAE
 --------------------------------------
@@ -444,13 +461,14 @@ the Liberty's fanout limit of 8; 50 leaves no fanout, slew or capacitance violat
 Read loop in the flow's constraints
 -----------------------------------
 RD's rising edge is a generated clock at the RD port, and SDATA's input delay against it is the
-slowest RD-to-SDATA delay of read_margin (12.01 ns, ss_cold at 70 C, 1.03 V at the devices) as its
-maximum and the fastest (4.65 ns, ff at 0 C, 1.37 V at the devices) as its minimum. read_margin
+slowest RD-to-SDATA delay of read_margin (11.81 ns, ss_cold at 70 C, 1.03 V at the devices) as its
+maximum and the fastest (4.59 ns, ff at 0 C, 1.37 V at the devices) as its minimum, from runs with the
+present sense amplifier (12.01 and 4.65 ns before its tail and latch pair were resized). read_margin
 measures to the output of the sequencer's input cell, so the flow counts that cell twice, which is
 safe for setup and a few tens of ps optimistic for hold, against a hold slack of 4.7 ns on those
-paths. The fast run at 0 C and 1.37 V gave a strobe margin of 1.48 ns, below the 1.5 ns of the
-project's row read_margin_strobe, which is judged at the bounce's low edge only; SDATA then settles
-1.48 ns before SAE falls.
+paths. The fast run at 0 C and 1.37 V first gave a strobe margin of 1.48 ns, below the 1.5 ns of the
+project's row read_margin_strobe, which is judged at the bounce's low edge only. With the resized
+sense amplifier (its decision is faster) the same run gives 1.54 ns.
 
 Read-noise estimate
 -------------------

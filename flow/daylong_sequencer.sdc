@@ -35,10 +35,10 @@ set_false_path -from [get_ports rst_n]
 # and sampled at the next rising edge of clk (dout, and wdata of a refresh write-back).
 # Delays from rd at its pin to sdata at the sequencer's input cell, supply at the
 # bounce's low edge, from the bench read_margin.
-# slowest: ss_cold at 70 C, vdd 1.08 V less 0.05 V, stored one
-set_input_delay -clock read_strobe -max 12.012 [get_ports {sdata[*]}]
+# slowest: ss_cold at 70 C, vdd 1.08 V less 0.05 V, stored zero
+set_input_delay -clock read_strobe -max 11.811 [get_ports {sdata[*]}]
 # fastest: ff_hot at 0 C, vdd 1.42 V less 0.05 V, stored one
-set_input_delay -clock read_strobe -min 4.647 [get_ports {sdata[*]}]
+set_input_delay -clock read_strobe -min 4.589 [get_ports {sdata[*]}]
 
 # word enables to the rwl gates of the macro
 # rwlen must settle before WLE rises. The release chain is shortest at ff_hot,

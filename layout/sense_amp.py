@@ -204,8 +204,8 @@ for x in (dp_track, dn_track):
 
 # input pair, T a DP a T b DN b T b DN b T a DP a T between dummies
 pair_y = 13.60
-pair = [(0.34, True)] + [0.35, (0.38, True)] * 9 + [0.35, (0.34, True)]
-strips, spans = row("p", MID - 3.80, pair_y, 0.3, pair)
+pair = [(0.34, True)] + [0.3, (0.38, True)] * 9 + [0.3, (0.34, True)]
+strips, spans = row("p", MID - 3.55, pair_y, 0.3, pair)
 a_spans, b_spans, dummy_spans = spans[1:3] + spans[7:9], spans[3:7], spans[0::9]
 tail_strips, dp_strips, dn_strips = strips[:2] + strips[3:9:2] + strips[9:], strips[2:9:6], strips[4:7:2]
 above = pair_y + 0.65
@@ -295,13 +295,13 @@ label("VDDP", 8, "m1", 0.0, 20.08, 0.3, 20.38)
 _, gates = row("p", 3.95, 20.75, 0.3, [(0.535, True), 0.13, (0.77, True), 0.13, (0.535, True)])
 resets = [centre(g) for g in gates]
 for x in resets:
-    pad(x, 21.33)
-hwire("m1", resets[0] - 0.13, resets[1] + 0.13, 21.33)
-stack(resets[0], 21.33)
+    pad(x, 21.29)
+hwire("m1", resets[0] - 0.13, resets[1] + 0.13, 21.29)
+stack(resets[0], 21.29)
 vias = [(x, 20.90) for x in (outn, MID, outp)]
-_, gates = row("p", 3.95, 21.85, 0.75, [(0.5, True), 0.2, C, 0.2, (0.5, True)])
+_, gates = row("p", 3.95, 21.80, 0.8, [(0.5, True), 0.2, C, 0.2, (0.5, True)])
 cross_left, cross_right = map(centre, gates)
-vias += [(x, 22.225) for x in (outn, MID, outp)]
+vias += [(x, 22.20) for x in (outn, MID, outp)]
 pad(cross_left, 22.85)
 hwire("m1", cross_left - 0.13, outp + 0.145, 22.85)
 via1(outp, 22.85)
@@ -321,8 +321,9 @@ for x in (contacts[1], contacts[3]):
     vwire("m1", x, 25.33, 25.60)
 for x in (contacts[0], contacts[4]):
     vwire("m1", x, vddp_rail, 23.82)
+# the lowest vias lie flat, clear of the reset gates' metal1
 for x, y in vias:
-    via1(x, y, m1="v")
+    via1(x, y, m1="h" if y < 21 else "v")
 for x in (outn, MID, outp):
     rect("m1", x - 0.15, 20.58, x + 0.15, 21.03)
 via1(MID, vddp_rail)
@@ -331,7 +332,7 @@ rect("nwell", 0.0, 19.80, WIDTH, 25.80)
 
 # tail switch and substrate ties
 
-contacts, gates = row("n", 2.47, 26.15, 0.5, [(0.34, True), 2.0, (0.34, True)])
+contacts, gates = row("n", 2.47, 26.15, 0.5, [(0.34, True), 1.6, (0.34, True)])
 tail_switch_vss, tail = contacts
 pae_pad = 3.0
 rect("poly", pae_pad - 0.15, 25.75, pae_pad + 0.15, 25.97)
@@ -343,8 +344,8 @@ label("PAE", 4, "m3", 0.0, 21.23, 0.3, 21.43)
 vss_rail = rail("psd", "psc", 27.00)
 vss_rails.append(vss_rail)
 vwire("m1", tail_switch_vss, 26.63, vss_rail)
-rect("m1", tail - 0.15, 26.17, tail + 0.15, 26.63)
-via1(tail, 26.40, m1="v")
+rect("m1", tail - 0.15, 26.17, MID + 0.15, 26.63)
+via1(MID, 26.40, m1="v")
 
 # preamplifier input pair
 

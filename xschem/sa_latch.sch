@@ -7,7 +7,7 @@ S {}
 E {}
 T {clock inverter for the first stage's tail and resets} -700 -340 0 0 0.2 0.2 {}
 T {first stage: PMOS pair at VDD less a load's VGS, mirrors the preamp loads, two instances a side for ABBA} -400 -340 0 0 0.2 0.2 {}
-T {0.42 um^2 a side: 3.4 mV sigma, about 1.4 mV at the input after the preamp. Kept small because} -400 -320 0 0 0.2 0.2 {}
+T {0.36 um^2 a side, l=0.3u for the extracted DP and DN wiring: about 3.7 mV sigma scaled by area, 1.5 mV at the input. Kept small because} -400 -320 0 0 0.2 0.2 {}
 T {its channel charge and overlap kick OUTN, and RBL with it, when TAILP and DN step at SAE} -400 -300 0 0 0.2 0.2 {}
 T {resets hold DP and DN low while SAE is low, minimum size to keep DP and DN light} -400 60 0 0 0.2 0.2 {}
 T {second stage: cross-coupled inverters, DP and DN gate NMOS in series with the latch NMOS,} 300 -340 0 0 0.2 0.2 {}
@@ -35,22 +35,22 @@ C {devices/lab_pin.sym} -280 -270 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -320 -240 0 0 {name=l10 lab=SAE_N}
 C {devices/lab_pin.sym} -280 -210 0 0 {name=l11 lab=TAILP}
 C {devices/lab_pin.sym} -280 -240 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -140 0 0 {name=MA1 l=0.35u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -140 0 0 {name=MA1 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -170 0 0 {name=l13 lab=TAILP}
 C {devices/lab_pin.sym} -420 -140 0 0 {name=l14 lab=INP}
 C {devices/lab_pin.sym} -380 -110 0 0 {name=l15 lab=DP}
 C {devices/lab_pin.sym} -380 -140 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -140 0 0 {name=MA2 l=0.35u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -140 0 0 {name=MA2 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -170 0 0 {name=l17 lab=TAILP}
 C {devices/lab_pin.sym} -320 -140 0 0 {name=l18 lab=INP}
 C {devices/lab_pin.sym} -280 -110 0 0 {name=l19 lab=DP}
 C {devices/lab_pin.sym} -280 -140 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -140 0 0 {name=MB1 l=0.35u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -140 0 0 {name=MB1 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -170 0 0 {name=l21 lab=TAILP}
 C {devices/lab_pin.sym} -220 -140 0 0 {name=l22 lab=INN}
 C {devices/lab_pin.sym} -180 -110 0 0 {name=l23 lab=DN}
 C {devices/lab_pin.sym} -180 -140 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -140 0 0 {name=MB2 l=0.35u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -140 0 0 {name=MB2 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -170 0 0 {name=l25 lab=TAILP}
 C {devices/lab_pin.sym} -120 -140 0 0 {name=l26 lab=INN}
 C {devices/lab_pin.sym} -80 -110 0 0 {name=l27 lab=DN}

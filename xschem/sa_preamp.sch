@@ -7,12 +7,12 @@ S {}
 E {}
 T {diode loads, short for a small output capacitance and 0.5 to 1.5 ns of lag} -400 -260 0 0 0.2 0.2 {}
 T {cross-coupled quarter of the load: positive feedback holds the gain at 2.1 to 3 with the lower tail current} 200 -300 0 0 0.2 0.2 {}
-T {w=0.75u, not 1u: once the resets clear the previous decision, 1u gives 3.3 at ss_cold and 1.03 V} 200 -280 0 0 0.2 0.2 {}
+T {w=0.8u with the tail at l=1.6u: the faster turn-on settles the extracted outputs by SAE, 1u gives 3.3 at ss_cold} 200 -280 0 0 0.2 0.2 {}
 T {input pair 8 um^2 a side for 1.4 mV sigma each, four separate instances for ABBA,} -400 40 0 0 0.2 0.2 {}
 T {l=0.13u for the highest threshold: the pair must stay saturated at fs_hot} -400 60 0 0 0.2 0.2 {}
 T {ng=2 halves the drain junctions on the outputs} -400 80 0 0 0.2 0.2 {}
-T {tail switch long and narrow: 20 uA at ss_cold, 30 uA at tt and 37 uA at ff_hot} -100 300 0 0 0.2 0.2 {}
-T {l=2u because the 39 uA of l=1.5u overran the read energy at tt} -100 320 0 0 0.2 0.2 {}
+T {tail switch long and narrow, about a quarter more current than at l=2u} -100 300 0 0 0.2 0.2 {}
+T {l=1.6u: at l=2u the extracted outputs had not settled by SAE, a gain of 3.23 at ss_cold} -100 320 0 0 0.2 0.2 {}
 T {output resets, minimum: hold both outputs at VDD while PAE is low. Left floating, an idle output is pumped} 600 -260 0 0 0.2 0.2 {}
 T {above VDD by the bitline's swings and its decay couples onto RBL through the input pair's overlap} 600 -240 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -300 0 0 {name=p1 lab=INP}
@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} -80 -210 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} -120 -180 0 0 {name=l6 lab=OUTP}
 C {devices/lab_pin.sym} -80 -150 0 0 {name=l7 lab=OUTP}
 C {devices/lab_pin.sym} -80 -180 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -180 0 0 {name=MX1 l=0.2u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -180 0 0 {name=MX1 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -210 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 180 -180 0 0 {name=l10 lab=OUTP}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l11 lab=OUTN}
 C {devices/lab_pin.sym} 220 -180 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=MX2 l=0.2u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=MX2 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -210 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 380 -180 0 0 {name=l14 lab=OUTN}
 C {devices/lab_pin.sym} 420 -150 0 0 {name=l15 lab=OUTP}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l45 lab=OUTP}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l46 lab=INN}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l47 lab=TAIL}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MT l=1.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l49 lab=TAIL}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l50 lab=PAE}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l51 lab=VSS}
