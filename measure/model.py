@@ -2,7 +2,8 @@
 
 Every run is made here, in SIGNOFF_DIR, from the project's block decks with the corner's header and
 cells included in front of them. The model (rtl/daylong_model.sv) then reads a one and a zero in
-Icarus, and the column's transistor read (benches/read_access.sp) reads the same at the same corner.
+Icarus, and the column's transistor read (benches/model_column_read.sp) reads the same, from storage
+nodes at the written levels, at the same corner.
 """
 
 import argparse
@@ -73,16 +74,48 @@ def droop_slope_v(high_v, high_rate, low_v, low_rate):
     return (high_v - low_v) / math.log(high_rate / low_rate)
 
 
-def access_error_pct(model_ns, transistor_ns):
-    """Largest relative error of the model over the data values, in percent of the transistors' figure."""
-    if set(model_ns) != set(transistor_ns) or not model_ns:
-        raise ValueError("the model and the transistors must give the same data values")
+def access_error_pct(model_ns, transistor_ns, lost=()):
+    """Largest relative error of the model over the data values, in percent of the transistors' figure.
+
+    For a value in lost the transistors never gave the data within the read, so their figure is a lower
+    bound on their access, and the error for it, (t - m) / t, is a lower bound too while t > m.
+    """
+    if not transistor_ns or not set(transistor_ns) <= set(model_ns):
+        raise ValueError("the transistors' data values must be among the model's")
     errors = []
     for value, measured in transistor_ns.items():
         if measured <= 0:
             raise ValueError(f"transistor access for {value} is {measured} ns")
+        if value in lost and model_ns[value] >= measured:
+            raise ValueError(f"the transistors lost the {value}, but the model's access does not fall short of "
+                             f"the {measured} ns window, so no error can be bounded")
         errors.append(100 * abs(model_ns[value] - measured) / measured)
     return max(errors)
+
+
+def transistor_access(output):
+    """Access times of the column read by data value, and the values whose read was lost.
+
+    The one is read after a zero and the zero after the one, so each right read flips SDATA. A lost
+    read leaves SDATA on the wrong side of half the supply at the end of its window, and its figure is
+    then the window, from RWL to the next read. After a lost one, a right zero has no edge to time and
+    is left out.
+    """
+    supply = read_figure(output, "supply_v")
+    access, lost = {}, set()
+    for value, wrong_side in (("one", lambda level: level < supply / 2), ("zero", lambda level: level > supply / 2)):
+        try:
+            access[value] = read_figure(output, f"access_{value}_ns")
+        except SimulationError:
+            level = read_figure(output, f"{value}_level_v")
+            if wrong_side(level):
+                access[value] = read_figure(output, f"{value}_window_ns")
+                lost.add(value)
+            elif value == "zero" and "one" in lost:
+                continue
+            else:
+                raise SimulationError(f"no access time for the {value}, yet SDATA ends its read at {level:.3f} V")
+    return access, lost
 
 
 def model_parameter_lines(parameters):
@@ -205,11 +238,6 @@ def main(argv=None):
         write_spiceinit(workdir, required("PDK_ROOT"))
         corner = Corner(workdir, header, netlist, stdcells)
 
-        # the transistors first, so that a lost read ends the bench before the block runs
-        if not arguments.records:
-            column = corner.run("column_read", "benches/read_access.sp")
-            transistor_ns = {value: read_figure(column, f"access_{value}_ns") for value in ("one", "zero")}
-
         parameters = block_parameters(corner, vdd)
         fields = {"HEADER": header, "NETLIST": netlist, "STDCELLS": stdcells}
         parameters["offset_mv"] = nominal_offset_mv(corner, fields, arguments.offset_steps)
@@ -223,16 +251,30 @@ def main(argv=None):
 
         model = run_icarus(workdir, "model_read", parameters)
         model_ns = {value: read_figure(model, f"model_access_{value}_ns") for value in ("one", "zero")}
+
+        column = corner.run("column_read", "benches/model_column_read.sp",
+                            [("@SN_ONE@", f"{parameters['one_written_v']:.4f}"), ("@SN_ZERO@", "0")])
+        transistor_ns, lost = transistor_access(column)
+        error_pct = access_error_pct(model_ns, transistor_ns, lost)
     except (SimulationError, SearchError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     for value in ("one", "zero"):
         print(f"model_access_{value}_ns = {model_ns[value]:.4f}")
-        print(f"transistor_access_{value}_ns = {transistor_ns[value]:.4f}")
+        if value not in transistor_ns:
+            print(f"model: the transistors' read of a {value} had no edge to time after the lost one",
+                  file=sys.stderr)
+        elif value in lost:
+            print(f"model: the transistors lost the read of a {value}; their access is longer than its window",
+                  file=sys.stderr)
+            print(f"transistor_read_lost_{value} = 1")
+            print(f"transistor_access_{value}_bound_ns = {transistor_ns[value]:.4f}")
+        else:
+            print(f"transistor_access_{value}_ns = {transistor_ns[value]:.4f}")
     print(f"model_access_ns = {max(model_ns.values()):.4f}")
     print(f"transistor_access_ns = {max(transistor_ns.values()):.4f}")
-    print(f"access_error_pct = {access_error_pct(model_ns, transistor_ns):.3f}")
+    print(f"access_error_pct = {error_pct:.3f}")
     return 0
 
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.model import access_error_pct, compose_deck, droop_slope_v, model_parameter_lines, read_figure, threshold_from_currents
+from measure.model import access_error_pct, compose_deck, droop_slope_v, transistor_access, model_parameter_lines, read_figure, threshold_from_currents
 from measure.offset import SimulationError
 
 
@@ -35,6 +35,8 @@ def test_error_is_relative_to_the_transistors():
 def test_error_needs_matching_values():
     with pytest.raises(ValueError):
         access_error_pct({"one": 2.0}, {"one": 2.0, "zero": 2.0})
+    with pytest.raises(ValueError):
+        access_error_pct({"one": 2.0}, {})
     with pytest.raises(ValueError):
         access_error_pct({"one": 2.0}, {"one": 0.0})
 
@@ -88,3 +90,53 @@ def test_droop_slope_needs_a_falling_rate():
         droop_slope_v(0.8, 4.0, 1.3, 2.0)
     with pytest.raises(ValueError):
         droop_slope_v(1.3, 4.0, 0.8, 0.0)
+
+
+COLUMN_READ = """one_window_ns = 15.5
+zero_window_ns = 15.6
+one_level_v = {one}
+zero_level_v = {zero}
+supply_v = 1.2
+"""
+
+
+def test_column_read_with_both_edges():
+    output = COLUMN_READ.format(one=1.2, zero=0.0) + "access_one_ns = 2.3\naccess_zero_ns = 2.1\n"
+    assert transistor_access(output) == ({"one": 2.3, "zero": 2.1}, set())
+
+
+def test_lost_one_gives_its_window_as_a_bound():
+    output = COLUMN_READ.format(one=0.0, zero=0.0) + "access_zero_ns = 2.1\n"
+    access, lost = transistor_access(output)
+    assert access == {"one": 15.5, "zero": 2.1}
+    assert lost == {"one"}
+    # (15.5 - 2.2) / 15.5
+    assert access_error_pct({"one": 2.2, "zero": 2.1}, access, lost) == pytest.approx(100 * 13.3 / 15.5)
+
+
+def test_lost_zero_is_found_too():
+    output = COLUMN_READ.format(one=1.2, zero=1.2) + "access_one_ns = 2.3\n"
+    access, lost = transistor_access(output)
+    assert lost == {"zero"} and access["zero"] == 15.6
+
+
+def test_missing_edge_with_the_right_level_is_undecided():
+    with pytest.raises(SimulationError):
+        transistor_access(COLUMN_READ.format(one=1.2, zero=0.0) + "access_zero_ns = 2.1\n")
+    with pytest.raises(SimulationError):
+        transistor_access(COLUMN_READ.format(one=1.2, zero=0.0) + "access_one_ns = 2.1\n")
+
+
+def test_lost_read_needs_a_model_inside_the_window():
+    with pytest.raises(ValueError):
+        access_error_pct({"one": 16.0}, {"one": 15.5}, {"one"})
+
+
+def test_zero_after_a_lost_one_is_left_out():
+    access, lost = transistor_access(COLUMN_READ.format(one=0.0, zero=0.0))
+    assert access == {"one": 15.5} and lost == {"one"}
+
+
+def test_zero_without_an_edge_after_a_right_one_is_undecided():
+    with pytest.raises(SimulationError):
+        transistor_access(COLUMN_READ.format(one=1.2, zero=0.0) + "access_one_ns = 2.3\n")
