@@ -434,9 +434,13 @@ the bitline's own capacitance. With the bitline wire estimate ten times too larg
 of 6.4 fF) the model bench at ss_cold gave a transistor access of 4.03 ns against 4.10 ns with the
 right estimate, and the model agreed within 3.5%, so such a slip is not caught by
 model_access_agreement. The planted fault fault_rbl_wire types the estimate in picofarads (6.4 pF):
-a stored one then discharges its bitline too slowly to pass VREF by SAE, the transistor read returns
-a zero while the model reads the one, and the model bench fails at every corner. A slip between
-the two is seen only as a smaller read margin, which read_margin and the retention runs judge.
+a stored one then discharges its bitline too slowly to pass VREF by SAE, and the transistor read
+returns a zero while the model reads the one. The first model bench then printed no transistor
+access, and signoff does not count a run without a figure as a caught fault (fault_rbl_wire failed
+in the clean-clone CI run of commit fa057d3). The bench now takes a lost read's window, from RWL to
+the next read, as a lower bound on the transistors' access, so the error it prints is a lower bound
+too (72% at ss_cold, against 20%). A slip between the two is seen only as a smaller read margin,
+which read_margin and the retention runs judge.
 
 Icarus and $countones
 ---------------------
