@@ -439,7 +439,7 @@ returns a zero while the model reads the one. The first model bench then printed
 access, and signoff does not count a run without a figure as a caught fault (fault_rbl_wire failed
 in the clean-clone CI run of commit fa057d3). The bench now takes a lost read's window, from RWL to
 the next read, as a lower bound on the transistors' access, so the error it prints is a lower bound
-too (72% at ss_cold, against 20%). A slip between the two is seen only as a smaller read margin,
+too (74% at ss_cold, against 20%). A slip between the two is seen only as a smaller read margin,
 which read_margin and the retention runs judge.
 
 Icarus and $countones
