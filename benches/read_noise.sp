@@ -42,6 +42,9 @@ xcwle twle 0 cparasitic c=30f
 
 .control
 * sensing window and its noise band
+* the chokes at 1 H for the transient, which stalled at its first step with 1 MH at fs_hot
+alter lholdp = 1
+alter lholdn = 1
 tran 10p 20n
 let half = v(tvdd)[0]/2
 meas tran window trig v(tpre_n) val=$&half rise=1 targ v(tsae) val=$&half rise=1
@@ -51,6 +54,9 @@ set band_high = $&band_high
 * the precharge restores the bitline every cycle but does not reset the sense amplifier's own
 * flicker noise, so the band starts at 1 Hz; from 50 MHz, the read rate, it reads 13% lower at tt
 set band_low = 1
+
+alter lholdp = 1e6
+alter lholdn = 1e6
 
 * preamplifier alone, at its outputs (plots noise1 and noise2)
 noise v(xdut.outp, xdut.outn) vrbl dec 20 $band_low $band_high

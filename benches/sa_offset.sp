@@ -39,7 +39,8 @@ xload sdataout sdata vdd 0 sg13g2_buf_1
 * sdata starts low; a decision near the threshold takes up to about 2 ns, so it is read 4 ns after the strobe
 .ic v(sdata)=0
 .save v(sdata) v(vdd)
-.tran 10p 9.3n
+* 20 ps steps gave the same offsets within 0.04 mV as 10 ps on three seeds, in three quarters of the time
+.tran 20p 9.3n
 
 .control
 run

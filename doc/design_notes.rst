@@ -497,3 +497,16 @@ bitline low and once with every one high, no bit of the 512 read was wrong; the 
 0.972 V and the highest zero 0.132 V, against a weakest readable one of 0.644 V at that corner. In
 1 ms of refresh through the sequencer (50,000 cycles), no bit was wrong and no one fell below
 1.233 V.
+
+Numerical stalls with the resized sense amplifier
+-------------------------------------------------
+The clean-clone CI run of commit fbddc69, the first with the resized sense amplifier, stopped three
+runs on 'timestep too small': retention at ff_hot 5.1 ns into its first write, on the node between
+the supply's resistor and inductor; the model bench's column read at ff_hot in the planted fault
+fault_rbl_wire, on the same node, so the fault's row gave no value and signoff did not count it as
+caught; and read_noise at fs_hot at the first step of the transient that times the sensing window,
+on the latch's reset node. The package node now carries 10 fF of pad capacitance in retention and
+in the model bench's column read, and both runs complete (retention at ff_hot reads no error after
+20 and 100 us; the faulted model bench at ff_hot gives an error of at least 91%). In read_noise the
+1 MH chokes that hold the latch's drains are set to 1 H for the transient and back to 1 MH for the
+noise analyses; a 1 H choke throughout also ran, but it shorts the drains below about 1 MHz.
