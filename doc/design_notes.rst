@@ -500,7 +500,7 @@ bitline low and once with every one high, no bit of the 512 read was wrong; the 
 
 Numerical stalls with the resized sense amplifier
 -------------------------------------------------
-The clean-clone CI run of commit fbddc69, the first with the resized sense amplifier, stopped three
+The clean-clone CI run of commit 489b5a2, the first with the resized sense amplifier, stopped three
 runs on 'timestep too small': retention at ff_hot 5.1 ns into its first write, on the node between
 the supply's resistor and inductor; the model bench's column read at ff_hot in the planted fault
 fault_rbl_wire, on the same node, so the fault's row gave no value and signoff did not count it as
@@ -510,3 +510,19 @@ in the model bench's column read, and both runs complete (retention at ff_hot re
 20 and 100 us; the faulted model bench at ff_hot gives an error of at least 91%). In read_noise the
 1 MH chokes that hold the latch's drains are set to 1 H for the transient and back to 1 MH for the
 noise analyses; a 1 H choke throughout also ran, but it shorts the drains below about 1 MHz.
+
+CI time
+-------
+With the model, the sequencer's benches and flow, the noise estimate and the third planted fault,
+the clean-clone CI run of commit fa057d3 took 48.7 minutes on 8 cores, with other simulations
+sharing the machine, and the run of commit 489b5a2 42.9 minutes without the sense_amp configuration,
+which a failed fault kept from running. Three cuts were made: the offset bisection takes 7 steps
+instead of 12 (a final interval of 0.63 mV, against offsets of 3 to 4 mV sigma), its decks step at
+20 ps instead of 10 ps (the same offsets within 0.04 mV on three seeds), and the model bench reads
+its column from storage nodes set at the written levels instead of writing them first. Loosening
+macro_bounce's vntol and abstol as in macro_typical saved only 3% at ss_cold (27.7 against 28.5
+minutes, each run alone beside two others), so it was not kept. The clean-clone CI run of commit
+2e84a48 then took 45.9 minutes: 38.5 for the rows of signoff/daylong.toml, where the longest
+macro_bounce run (37.9 minutes on 8 busy cores, 28.5 alone) bounds the time, and 6.6 for the planted
+faults, where signoff ran the faulted model bench two corners at a time. The 40 minutes aimed at are
+missed. The remaining levers are a cheaper whole-macro run under bounce and a faster model bench.

@@ -1,0 +1,406 @@
+daylong gain-cell eDRAM macro
+=============================
+
+daylong is a 16-word by 16-bit dynamic memory on IHP SG13G2 for sensor samples beside an always-on
+digital core. Each bit is a three-transistor gain cell, and the macro shares the core's 1.2 V
+supply, whose bounce it tolerates down to 1.03 V at a 50 MHz clock. A synthesised sequencer takes
+read and write requests, refreshes every word within 10 us, and drives the analog part through
+gated clocks. A real-number SystemVerilog model of the macro comes with it.
+
+Block diagram
+-------------
+
+::
+
+              VDDH 2.25-2.75 V                       VDD 1.08-1.32 V (bounce to 1.03 V)
+                   |                                          |
+   REQ WE ADDR  +--------------+  WWLEN[15:0]  +------------+  WWL[i]  +---------------------------+
+   DIN CLK ---->|  sequencer   |-------------->| wwl_driver |--------->|                           |
+   RST_N        | (SV, stdcell)|  RWLEN[15:0]  |  x16 (hv)  |          |  16 x 16 gain-cell array  |
+   READY <------|  refresh and |------> AND with WLE, RWL buffer x16 ->|  (per column: WBL, RBL)   |
+                |  access FSM  |  WDATA[15:0]  write_driver x16  WBL -->|                           |
+                |              |  RD           +------------+          +-------------+-------------+
+                |              |-------------->| read_timer |  PAE, PRE_N, WLE, SAE  | RBL[j]
+                |              |               +------------+-----------------+      v
+   DOUT[15:0] <-+--------------+<------ SDATA[15:0] ---------- sense_amp x16 (precharge, preamplifier,
+                                                               double-tail latch, output latch) <-- VREF
+
+The gain cell has an hv write device between the write bitline WBL and the storage node SN, an lv
+storage device whose gate is SN (with a MIM capacitor, about 16 fF in all), and an lv read device
+between the storage device and the read bitline RBL. A write wordline driver shifts WWLEN to a
+WWL swing of 0 to VDDH, so that a one is written at the full VDD level. A read precharges RBL to
+VDD, raises one RWL, and lets a stored one discharge RBL below VREF while a stored zero leaves it
+high.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - core supply, shared with the digital core, with bounce to 1.03 V
+   * - VDDH
+     - supply
+     - 2.25 to 2.75 V
+     - write-wordline supply
+   * - VREF
+     - analog in
+     - VDD - 0.30 V
+     - read reference of the 16 sense amplifiers, decoupled inside the macro by 10.8 pF
+   * - CLK
+     - in
+     - VDD
+     - clock, 50 MHz
+   * - RST_N
+     - in
+     - VDD
+     - asynchronous reset, active low
+   * - REQ, WE
+     - in
+     - VDD
+     - access request, a write when WE is high, taken at a rising edge of CLK while READY is high
+   * - ADDR[3:0], DIN[15:0]
+     - in
+     - VDD
+     - word address and write data, with REQ
+   * - READY
+     - out
+     - VDD
+     - high when a request will be taken at the next rising edge
+   * - DOUT[15:0]
+     - out
+     - VDD
+     - read data, loaded at the rising edge that ends the read cycle
+
+Timing
+------
+
+Every input is taken and every output changes at the rising edge of CLK. A request is taken at
+edge n. A write is done in cycle n (the cell takes DIN when WWL falls, half a cycle after edge n).
+A read runs in cycle n, and DOUT holds its word from edge n+1 until the next read's, so the user
+samples it at edge n+2 or later.
+
+::
+
+   CLK      _|‾‾‾‾‾|_____|‾‾‾‾‾|_____|‾‾‾‾‾|_____|‾‾‾‾‾|_____
+   edge      n-1         n           n+1         n+2
+   REQ,WE   ___/‾‾‾‾‾‾‾‾‾‾‾‾\______________________________   read request, WE low
+   ADDR     ===X  word A    X==============================
+   READY    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   RD (int.) ____________|‾‾‾‾‾|____________________________   read timer started
+   SDATA    ===================X word A ===================   4.6 to 11.8 ns after RD
+   DOUT     ========================X word A =============   from edge n+1, sampled at n+2
+
+.. list-table:: Timing of the read path, from RD at its pin, supply at the bounce's low edge
+   :header-rows: 1
+
+   * - event
+     - tt, 0 C
+     - ss_cold, 70 C
+     - ff_hot, 0 C
+   * - precharge release and WLE
+     - 4.42 ns
+     - 7.01 ns
+     - 3.55 ns
+   * - RWL at 50%
+     - 4.52 ns
+     - 7.18 ns
+     - 3.60 ns
+   * - SAE at 50%
+     - 6.16 ns
+     - 10.31 ns
+     - 4.60 ns
+   * - SDATA at the sequencer's input
+     - 6.99 ns
+     - 11.81 ns
+     - 5.13 ns
+
+The table comes from the bench read_margin in the clean-clone CI run of commit 2e84a48 (transistors,
+extracted sense amplifier), with the supply held at the bounce's low edge. SDATA comes 4.59 ns after
+RD at the earliest, at ff, 0 C and the bounce's high edge (read_margin at ff_hot with temp=0 and
+vdd=1.42, run by signoff sim on commit 049c102, the same circuit). flow/daylong_sequencer.sdc holds
+11.81 and 4.59 ns as the slowest and fastest RD-to-SDATA delays of the read loop. Each read draws
+15.4 fC from VREF, and VREF dips 11.4 to 22.8 mV at SAE (read_access, same CI run).
+
+Operation
+---------
+
+Write
+~~~~~
+
+At the rising edge that takes a write, the sequencer loads WDATA and opens the clock gate of the
+word's WWLEN for the first half of the cycle. The wordline driver raises WWL to VDDH within 0.9 ns,
+the write drivers drive each WBL to VDD or VSS, and each storage node follows its bitline. When WWL
+falls, half a cycle later, the node keeps that level less the coupling of the wordline's fall (a
+one is stored at about 1.18 V at tt).
+
+Read
+~~~~
+
+At the rising edge that takes a read, the sequencer raises RD through its clock gate and the
+word's RWLEN. The read timer then runs on its own, and no edge of RD ends a read:
+
+1. RD sets the timer's BUSY latch, which raises PAE. The preamplifiers turn on while the precharge
+   still holds every RBL, and their turn-on settles under it.
+2. A release chain of long inverters lets PRE_N rise and WLE raise the selected RWL. RBL of a stored
+   one falls, and a stored zero leaves RBL at the precharged level.
+3. A replica bitline of about 2.5 times a bitline's capacitance, discharged by a replica cell whose
+   storage gate is at VDD, trips a latch that raises SAE. Each sense amplifier's output latch takes
+   the decision and holds SDATA until the next SAE.
+4. A hold chain drops WLE and PRE_N, so the bitlines precharge again, and BUSY then clears, which
+   drops PAE and SAE.
+
+The sequencer samples SDATA at the rising edge that ends the read cycle, into DOUT after a read and
+into WDATA for a refresh's write-back.
+
+Refresh
+~~~~~~~
+
+A refresh is a read of one word followed by a write of SDATA back to it. The sequencer starts a
+refresh every 24 cycles, in turn through the 16 words, and a request never delays it, so each word
+is refreshed every 384 cycles (7.68 us at 50 MHz). READY falls one cycle before a refresh and stays
+low during its read, so 22 of every 24 cycles can take a request. A refresh leaves DOUT unchanged.
+
+Reset
+~~~~~
+
+RST_N clears every register and the latches of the clock gates asynchronously. Every output is
+known and low within 1 ns of RST_N falling, without a clock edge. The release is synchronised by two
+flip-flops, so READY rises after the third rising edge of CLK that follows RST_N's rise, and the
+first request is taken at the fourth. After reset the array holds no defined data: the refreshes
+rewrite whatever their reads return, and each word must be written before it is read.
+
+Clock stopped
+~~~~~~~~~~~~~
+
+With CLK stopped, the sequencer holds its state and no refresh runs. Every cell keeps its data for
+at least 20 us after its last write or refresh at 70 C, the fast corner and the highest supply
+(retention row), and the same runs read it right after 100 us. A word may have waited up to one
+refresh interval (7.68 us) when the clock stops, so a stop of up to 12 us keeps every word within
+the 20 us. When the clock starts again the refreshes resume where they stopped. After a longer stop,
+every word the user still needs must be written again.
+
+Sense amplifier
+---------------
+
+A gain cell's read bitline is weakly driven and nearly floating, so a dynamic latch on it would
+kick the bitline with its own switching and couple supply bounce through its tail into the
+decision. Each column therefore uses a double-tail latch behind a diode-loaded differential
+preamplifier with a gain of 2 to 3. The preamplifier draws current only while PAE is high, isolates
+the bitline from the latch's kickback, and divides the latch's offset by its gain. Its gain is kept
+low, so that its outputs stay well inside the supply at the bounce's low edge and its own input
+swing and kickback stay small. A stacked latch has no headroom at 1.03 V, so the latch's first
+stage is a PMOS input pair with a clocked PMOS tail, and its second stage is a pair of cross-coupled
+inverters with a clocked NMOS tail. A set-reset latch holds SDATA between reads.
+
+The preamplifier's input pair has 60 um a side at l = 0.13 um (four instances of 15 um a side,
+interdigitated), in weak inversion, with PMOS diode loads of 3.1/0.2 um and a cross-coupled PMOS
+pair of 0.75/0.2 um, about a quarter of the loads' width. Its tail switch (0.5/2 um) sets 20 uA at
+ss_cold and 37 uA at ff_hot. The cross-coupled
+pair is positive feedback; its hysteresis is measured at every corner (preamp_stability) and is
+below 1e-7 mV.
+
+Layout
+~~~~~~
+
+The sense amplifier with its precharge is drawn in Magic by layout/sense_amp.py, 10 x 42.56 um, two
+column pitches of an estimated 5 um gain cell, so the 16 sense amplifiers sit in two tiers of eight.
+Both input pairs (the preamplifier's, and the latch's first stage) are interdigitated with dummy
+fingers at their ends, the two halves of the latch are mirrored about the cell's vertical axis, and
+substrate ties lie within the LU.b distance of every N+ area. The layout has no DRC error in the
+kit's KLayout deck, matches its schematic in LVS (45 devices, 9 ports), and carries 59 fF of
+extracted wiring. The extracted netlist replaces the schematic in every bench.
+
+.. image:: plots/sense_amp_layout.png
+
+Macro model
+-----------
+
+rtl/daylong_model.sv has the sequencer-side ports of the analog part (WWLEN, RWLEN, WDATA, RD and
+SDATA) and holds every storage node as a voltage. A write sets a node to the level of its bitline
+when WWLEN falls. A held one droops at the rate r(v) = r_w exp((v - v_w) / v_s), where r_w is the
+droop at the written level v_w, and v_s comes from the droop at a second level, and a held zero
+rises at its measured rate while its bitline is high. A read takes the word whose RWLEN is high
+when RWL rises, discharges each bitline of a one by I t / C for the time from RWL to SAE, with the
+cell's read current following an alpha-power law in SN, and gives the latch VREF - RBL less the
+input offset. The latch decides in a time that falls with the logarithm of its input between its
+decision at 20 mV and at 300 mV. Every parameter is named after the quantity it holds, and the
+bench model measures them at each corner from the block decks (gc_cell_leakage, model_leakage,
+read_timer, sa_decision at 20 and 300 mV, model_bitline and a bisection of the offset) before
+comparing the model's read with the transistors'. The defaults are the typical corner's; the
+bench prints every parameter at its corner, and those lines can be passed to the model as parameter
+overrides (benches/model_read.sv shows how).
+
+Results
+-------
+
+Every figure below comes from one run of ``bash .ci/run`` on a clean clone of commit 2e84a48, which
+ran ``signoff run`` on signoff/daylong.toml at the five corners and then on signoff/sense_amp.toml.
+The sense amplifier is simulated from its extracted layout in every bench; the gain cell, the
+drivers, the read timer and the kit cells are simulated from their schematics with estimated wire
+loads, so signoff labels every transistor row "on the schematic". The model's figures come from the
+model parameterised from the same run's block simulations.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+
+   * - row
+     - limit
+     - result
+     - worst corner
+     - source
+   * - bit errors under bounce, whole macro (bounce_bit_errors)
+     - 0 of at least 512 bits
+     - 0 of 576 bits at every corner
+     - every corner
+     - transistors, extracted sense amplifier
+   * - bit errors without bounce at tt (typical_bit_errors)
+     - 0 of at least 512 bits
+     - 0 of 576 bits
+     - tt
+     - transistors, extracted sense amplifier
+   * - read access, RWL to SDATA (access_time)
+     - at most 8 ns
+     - 1.37 to 3.94 ns
+     - ss_cold, 70 C
+     - transistors, extracted sense amplifier
+   * - input offset sigma, 30 seeds a corner (offset_sigma)
+     - at most 5 mV
+     - 3.03 to 3.73 mV
+     - fs_hot
+     - transistors with mismatch, extracted sense amplifier
+   * - kickback on the read bitline (kickback)
+     - at most 10 mV
+     - 2.03 to 5.37 mV
+     - ff_hot
+     - transistors, extracted sense amplifier
+   * - reads lost after a 20 us hold at 70 C (retention_20us)
+     - 0
+     - 0
+     - every corner
+     - transistors, extracted sense amplifier
+   * - read energy of 16 bits at tt, 25 C (read_energy)
+     - at most 10 pJ
+     - 9.52 pJ
+     - tt
+     - transistors, extracted sense amplifier
+   * - model's access against the transistors' (model_access_agreement)
+     - at most 20%
+     - 3.94 to 5.60%
+     - ss_cold
+     - model and transistors
+   * - hysteresis of the preamplifier (preamp_stability)
+     - at most 1 mV
+     - below 3e-5 mV
+     - every corner
+     - transistors, extracted sense amplifier
+   * - sequencer's bench failures and longest refresh interval
+     - 0, at most 10 us
+     - 0 failures in 24,000 cycles, 7.68 us
+     - tt
+     - sequencer RTL and the model
+   * - outputs unknown after reset (sequencer_reset_unknowns)
+     - 0
+     - 0
+     - tt
+     - sequencer RTL in Icarus
+   * - route violations, setup and hold slack at the slow and fast corners with a 5% derate
+     - 0, at least 0 ns
+     - 0 violations; setup 0.96 and hold 0.36 ns slow, setup 1.51 and hold 0.094 ns fast
+     - slow, fast
+     - routed sequencer in OpenSTA
+
+The stretch goals: retention after 100 us (retention_100us_stretch) is met at every corner, and an offset
+sigma of at most 2.5 mV (offset_sigma_stretch) is missed at every corner (3.03 to 3.73 mV).
+
+.. list-table:: The project's own rows, same run
+   :header-rows: 1
+
+   * - row
+     - limit
+     - result
+   * - cell read current at SN 0.8 V (cell_read_current)
+     - at least 20 uA
+     - 25.7 (ss_cold) to 68.1 uA
+   * - WWL rise into 16 cells at the bounce's low edge (wwl_rise)
+     - at most 2 ns
+     - 0.44 to 0.88 ns
+   * - WBL rise (wbl_rise)
+     - at most 1 ns
+     - 0.12 to 0.32 ns
+   * - preamplifier gain at the bounce's low edge (preamp_gain_low, preamp_gain_high)
+     - 2 to 3
+     - 2.02 (fs_hot) to 2.92 (ss_cold)
+   * - latch decision for a 20 mV input (decision_time)
+     - at most 1.5 ns
+     - 0.67 to 1.45 ns (ss_cold)
+   * - precharge time constant on 110 fF (precharge_tau)
+     - at most 0.3 ns
+     - 0.13 to 0.21 ns
+   * - SDATA settled before SAE falls, before the sampling edge, timer re-armed (read_margin_*)
+     - at least 1.5 ns each
+     - at least 1.65, 7.79 and 4.18 ns
+   * - read noise, input-referred rms, an estimate (read_noise_estimate)
+     - at most 1 mV
+     - 235 to 404 uV
+
+
+Read noise
+~~~~~~~~~~
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the read noise
+is an estimate from ``.noise`` (bench read_noise). At the sensing instant (PAE, PRE_N and SAE high,
+RBL and VREF at VDD - 0.3 V, the latch's integrating drains held by a large inductor) the noise of
+the preamplifier and of the latch's input stage, referred to RBL, is integrated from 1 Hz to
+1/(2T), where T is the time from the precharge release to SAE at the corner. The estimate is
+235 uV (ss_cold) to 404 uV (fs_hot) rms, about a tenth of the offset sigma, so it adds little to the offset in quadrature.
+The latch's input stage, referred through the preamplifier's gain, gives about two thirds of the
+noise power. The bitline's own reset noise at the release (about 0.19 mV on 110 fF) is not included.
+
+Plots
+~~~~~
+
+The plots are made by doc/make_plots.py (``make plots``) from the runs named in doc/plots/sources.txt.
+
+.. figure:: plots/read_ss_cold.png
+
+   A read of a stored one and of a stored zero at ss_cold under a falling bounce edge at SAE
+   (bench read_waveforms, extracted sense amplifier).
+
+.. figure:: plots/offset_seeds.png
+
+   Input offset of 30 seeds at each corner, with the mean and one sigma (bench sa_offset).
+
+.. figure:: plots/storage_decay.png
+
+   A stored one at ff_hot with its write bitline low, held and refreshed every 7.68 us, from the
+   model with the parameters of that corner's block runs (make model-records).
+
+.. figure:: plots/sweep_bounce.png
+
+   Sample margin of a read with one bounce edge at the precharge release or at SAE (make
+   sweep-bounce).
+
+.. figure:: plots/model_agreement.png
+
+   Access time of the model against the transistors at each corner (bench model).
+
+Limits of use
+-------------
+
+- VDD from 1.08 to 1.32 V, with bounce to 1.03 V; VDDH from 2.25 to 2.75 V; 0 to 70 C.
+- CLK at 50 MHz or slower. A slower clock stretches the refresh interval in proportion: at 38.4 MHz
+  each word is refreshed every 10 us, the specification's limit.
+- CLK may stop for at most 12 us without loss of data (the 20 us of the retention row less one
+  refresh interval).
+- VREF must sit 0.30 V below VDD and follow it; the bench drives it through 1 kohm.
+- The array is not initialised by reset: write each word before reading it.
+- The gain cell and the array are not drawn; only the sense amplifier is. The figures of the other
+  blocks come from their schematics with estimated wire loads.

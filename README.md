@@ -94,30 +94,30 @@ and the column's transistor read of the same corner, and prints both access time
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 87b7791, which
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 2e84a48, which
 ran `signoff run` on signoff/daylong.toml at all five locked corners and then on
-signoff/sense_amp.toml. Both ended SIGNOFF OPEN, with every failed row in signoff/pending.
+signoff/sense_amp.toml. Both ended SIGNOFF PASS, with every row met and every planted fault caught.
 The sense amplifier is extracted from its drawn layout in every bench; every other block (gain
 cell, drivers, read timer, kit cells) is simulated from its schematic with estimated wire loads.
-signoff labels a row "on the schematic" whenever any of its cells is. The real-number model is not
-built, so no figure comes from it.
+signoff labels a row "on the schematic" whenever any of its cells is. The model's figures come from
+the real-number model with the parameters of that run's block simulations at each corner.
 
 | row | limit | result | worst corner | source |
 |---|---|---|---|---|
-| typical_bit_errors, macro_typical (whole macro, co-simulated sequencer, no bounce) | 0 bits | 0 bits | tt | extracted sense amplifier |
-| typical_bits_read | at least 512 | 576 | tt | extracted sense amplifier |
-| bounce_bit_errors, macro_bounce (100 mV p-p bounce through 1 ohm and 1 nH) | 0 bits | 0 at every corner | all | extracted sense amplifier |
-| bounce_bits_read | at least 512 | 576 at every corner | all | extracted sense amplifier |
-| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.42 to 4.15 ns | ss_cold, 70 C | extracted sense amplifier |
-| offset_sigma, sa_offset (bisection, 30 seeds a corner) | at most 5 mV | 2.26 to 3.01 mV | ff_hot | extracted sense amplifier |
-| offset_sigma_stretch | at most 2.5 mV | 3.01 mV, missed (stretch); met at ss_cold only | ff_hot | extracted sense amplifier |
-| kickback, kickback (active against idle sense amplifier) | at most 10 mV | 3.04 to 5.62 mV | ss_cold | extracted sense amplifier |
+| typical_bit_errors, macro_typical (whole macro, co-simulated sequencer, no bounce) | 0 bits | 0 of 576 | tt | extracted sense amplifier |
+| bounce_bit_errors, macro_bounce (100 mV p-p bounce through 1 ohm and 1 nH) | 0 bits | 0 of 576 at every corner | all | extracted sense amplifier |
+| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.37 to 3.94 ns | ss_cold, 70 C | extracted sense amplifier |
+| offset_sigma, sa_offset (bisection, 30 seeds a corner) | at most 5 mV | 3.03 to 3.73 mV | fs_hot | extracted sense amplifier |
+| offset_sigma_stretch | at most 2.5 mV | missed at every corner (stretch) | | extracted sense amplifier |
+| kickback, kickback (active against idle sense amplifier) | at most 10 mV | 2.03 to 5.37 mV | ff_hot | extracted sense amplifier |
 | retention_20us, retention (one column, clock stopped) | 0 reads | 0 | all | extracted sense amplifier |
 | retention_100us_stretch | 0 reads | 0, met (stretch) | all | extracted sense amplifier |
-| read_energy, read_energy (16-bit read of 16'hAAAA) | at most 10 pJ | 8.50 pJ | tt | extracted sense amplifier |
-| preamp_stability (hysteresis of slow sweeps up and down) | at most 1 mV | below 1e-7 mV | all | extracted sense amplifier |
-| model_access_agreement | at most 20% | not built (open) | | model |
-| sequencer bench, reset test and flow rows | | not built (open) | | |
+| read_energy, read_energy (16-bit read of 16'hAAAA) | at most 10 pJ | 9.52 pJ | tt | extracted sense amplifier |
+| preamp_stability (hysteresis of slow sweeps up and down) | at most 1 mV | below 3e-5 mV | all | extracted sense amplifier |
+| model_access_agreement, model (model against the column's transistor read) | at most 20% | 3.94 to 5.60% | ss_cold | model and extracted sense amplifier |
+| sequencer_bench_failures, refresh_interval, seq_bench | 0 failures, at most 10 us | 0, 7.68 us | | sequencer RTL and the model |
+| sequencer_reset_unknowns, seq_reset | 0 outputs | 0 | | sequencer RTL |
+| sequencer_route_violations and the four slack rows, seq_flow | 0, at least 0 ns | 0 violations; setup 0.96 and hold 0.36 ns slow, setup 1.51 and hold 0.094 ns fast | | routed sequencer, OpenSTA |
 
 The same run printed these figures, which the project's own rows in signoff/daylong.toml and
 signoff/sense_amp.toml hold:
@@ -127,53 +127,50 @@ signoff/sense_amp.toml hold:
 | read current at SN 0.8 V (at least 20 uA) | gc_cell_leakage | 25.7 uA at ss_cold to 68.1 uA at ff_hot |
 | WWL rise, WWLEN at 50% to WWL at 90% (at most 2 ns) | wwl_driver_edges | 0.44 to 0.88 ns |
 | WBL rise (at most 1 ns) | write_driver_edges | 0.12 to 0.32 ns |
-| preamplifier gain at vdd - 0.05 V (2 to 3) | sa_decision | 2.17 (fs_hot) to **3.23 (ss_cold, open)** |
-| latch decision, 20 mV input (at most 1.5 ns) | sa_decision | 0.79 to **1.68 ns (ss_cold, open)** |
-| preamplifier output common mode below VDD | sa_decision | 453 to 535 mV |
-| precharge time constant on 110 fF (at most 0.3 ns) | sa_decision | 0.12 to 0.20 ns |
-| SDATA settled before SAE falls (at least 1.5 ns) | read_margin | 1.58 (ff_hot, 0 C) to 2.82 ns |
-| SDATA before the sampling edge less setup (at least 1.5 ns) | read_margin | 7.59 (ss_cold, 70 C) to 14.41 ns |
+| preamplifier gain at vdd - 0.05 V (2 to 3) | sa_decision | 2.02 (fs_hot) to 2.92 (ss_cold) |
+| latch decision, 20 mV input (at most 1.5 ns) | sa_decision | 0.67 to 1.45 ns (ss_cold) |
+| precharge time constant on 110 fF (at most 0.3 ns) | sa_decision | 0.13 to 0.21 ns |
+| SDATA settled before SAE falls (at least 1.5 ns) | read_margin | 1.65 (ff_hot, 0 C) to 3.03 ns |
+| SDATA before the sampling edge less setup (at least 1.5 ns) | read_margin | 7.79 (ss_cold, 70 C) to 14.47 ns |
 | timer re-armed before the next RD (at least 1.5 ns) | read_margin | 4.18 (ss_cold, 70 C) to 12.81 ns |
 | SAE pulses for two reads (exactly 2) | read_timer | 2 at every corner |
 | PAE falls after PRE_N (at least 0) | read_timer | 0.18 to 0.23 ns |
 | check strobes of the co-simulated stimulus (exactly 36) | cosim_smoke | 36 |
-| kickback residual at the precharge release | kickback | 0.74 to 2.13 mV |
-| VREF dip at SAE, 16 sense amplifiers on three 40 x 40 um MIM capacitors | read_access | 10.7 to 20.8 mV |
-| read energy by part at tt: preamplifier tails, output resets, latch, restore, timer, wordline | read_energy | 4.10, 0.86, 0.38, 1.44, 1.60, 0.11 pJ; 15.3 fC drawn on VREF |
-| sense amplifier decision on its own extracted netlist (at most 1.5 ns) | sa_decision (sense_amp.toml) | 0.79 to **1.68 ns (ss_cold, open)** |
+| read noise, input-referred rms, an estimate from .noise (at most 1 mV) | read_noise | 235 (ss_cold) to 404 uV (fs_hot) |
+| read energy by part at tt: preamplifier tails, output resets, latch, restore, timer, wordline | read_energy | 5.12, 0.88, 0.38, 1.47, 1.56, 0.11 pJ; 15.4 fC drawn on VREF |
+| sense amplifier decision on its own extracted netlist (at most 1.5 ns) | sa_decision (sense_amp.toml) | 0.67 to 1.45 ns (ss_cold) |
 | LU.b, wide-metal spacing, unlabelled ports on the drawn GDS (0 each) | kit_rules (sense_amp.toml) | 0, 0, 0 |
 
-The sense amplifier is 10 x 42.56 um with 59 fF of extracted wiring. signoff/sense_amp.toml passes
-DRC (the kit's KLayout deck) and LVS (45 devices and 9 ports) on it. The preamplifier's gain and the
-latch's decision time miss their own rows at ss_cold on the extracted netlist, and the read energy
-is above the 8 pJ aimed at; the design notes give the attempts. Every open item, with its reason,
-is in signoff/pending.
+The sense amplifier is 10 x 42.56 um. signoff/sense_amp.toml passes DRC (the kit's KLayout deck)
+and LVS on it. The read energy is above the 8 pJ aimed at; the design notes give the attempts, and
+the resizing that met the gain and decision rows on the extracted netlist raised it from 8.50 to
+9.52 pJ. Every open item, with its reason, is in signoff/pending.
 
-Outside CI, `make sweep-bounce`, `make hold-bounce` and `make crossings` ran on the same design.
-No read failed with a bounce edge at the release or at SAE at any corner, nor for a one held one
-refresh interval at ff_hot and read at ss_cold and fs_hot. The crossings miss only the two
-sense-amplifier rows above. The design notes give their figures.
+Outside CI, `make sweep-bounce`, `make hold-bounce`, `make crossings` and `make model-records` ran;
+the design notes give their figures and say on which design each ran.
 
 ### CPU time
 
-Wall time of each single-threaded ngspice run of that CI run (from its run folders' file times,
-on 8 busy cores), summed per bench. The run took 38.7 minutes of wall time and 298 CPU minutes on
-8 cores; one macro_bounce run sets the wall time.
+Wall time of each single-threaded ngspice or command run of that CI run (from its run folders' file
+times, on 8 busy cores), summed per bench. The run took 45.9 minutes of wall time: 38.5 minutes for
+the rows of signoff/daylong.toml, 6.6 minutes for its three planted faults, and the build, the unit
+tests and signoff/sense_amp.toml in the rest. That is over the 40 minutes aimed at; the design notes
+give what was cut and what bounds it.
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| macro_bounce | 5 | 162.7 | 35.4 |
-| sa_offset | 150 | 44.6 | 0.4 |
-| macro_typical | 1 | 21.5 | 21.5 |
-| retention | 5 | 20.2 | 4.2 |
-| read_margin | 10 | 18.4 | 2.1 |
-| read_access | 10 | 16.9 | 1.9 |
-| kickback | 5 | 7.1 | 1.5 |
+| macro_bounce | 5 | 173.1 | 37.9 |
+| macro_typical | 1 | 22.2 | 22.2 |
+| sa_offset | 150 | 21.6 | 0.2 |
+| retention | 5 | 21.2 | 4.4 |
+| read_margin | 10 | 18.5 | 1.9 |
+| read_access | 10 | 17.4 | 1.9 |
+| model | 5 | 10.9 | 2.2 |
+| kickback | 5 | 7.6 | 1.7 |
 | read_energy | 1 | 2.6 | 2.6 |
-| cosim_smoke | 1 | 2.3 | 2.3 |
-| sa_decision | 5 | 0.9 | 0.2 |
-| read_timer | 5 | 0.7 | 0.1 |
-| gc_cell_leakage, write_driver_edges, wwl_driver_edges, preamp_stability | 20 | 0.5 | 0.0 |
+| seq_flow | 1 | 2.2 | 2.2 |
+| cosim_smoke | 1 | 1.8 | 1.8 |
+| sa_decision, read_timer, read_noise, seq_bench, gc_cell_leakage, write_driver_edges, wwl_driver_edges, preamp_stability, seq_reset | 37 | 3.1 | 0.3 |
 
 ## Using it
 
