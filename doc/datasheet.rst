@@ -214,9 +214,10 @@ The sense amplifier with its precharge is drawn in Magic by layout/sense_amp.py,
 column pitches of an estimated 5 um gain cell, so the 16 sense amplifiers sit in two tiers of eight.
 Both input pairs (the preamplifier's, and the latch's first stage) are interdigitated with dummy
 fingers at their ends, the two halves of the latch are mirrored about the cell's vertical axis, and
-substrate ties lie within the LU.b distance of every N+ area. The layout has no DRC error in the
-kit's KLayout deck, matches its schematic in LVS (45 devices, 9 ports), and carries 59 fF of
-extracted wiring. The extracted netlist replaces the schematic in every bench.
+substrate ties lie within the LU.b distance of every N+ area. In the clean-clone CI run of commit
+2e84a48 the layout has no DRC error in the kit's KLayout deck, matches its schematic in LVS, and
+its extracted netlist carries 59 fF of wiring in 130 capacitors. The extracted netlist replaces the
+schematic in every bench.
 
 .. image:: plots/sense_amp_layout.png
 
@@ -368,6 +369,9 @@ Plots
 ~~~~~
 
 The plots are made by doc/make_plots.py (``make plots``) from the runs named in doc/plots/sources.txt.
+There, build/signoff/daylong is the clean-clone CI run of commit 2e84a48, and the read_waveforms,
+sweep_bounce and model_records runs and the drawn GDS were made on commit a3131d6, whose circuits are
+those of 2e84a48. The sense amplifier is extracted in every run.
 
 .. figure:: plots/read_ss_cold.png
 

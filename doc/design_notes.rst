@@ -526,3 +526,15 @@ minutes, each run alone beside two others), so it was not kept. The clean-clone 
 macro_bounce run (37.9 minutes on 8 busy cores, 28.5 alone) bounds the time, and 6.6 for the planted
 faults, where signoff ran the faulted model bench two corners at a time. The 40 minutes aimed at are
 missed. The remaining levers are a cheaper whole-macro run under bounce and a faster model bench.
+
+Runs outside CI after the resize
+--------------------------------
+The sweep-bounce, hold-bounce and crossings figures above were taken before the sense amplifier's
+tail, cross-coupled pair and latch pair were resized. On commit a3131d6, with the resized sense
+amplifier extracted, make sweep-bounce again read every case right at every corner, with SDATA at
+least 12.49 (tt), 9.01 (ss_cold), 13.74 (ff_hot), 10.97 (sf_cold) and 10.34 ns (fs_hot) before the
+sample less setup; make model-records gave the same records as before (no error in the 100 us hold
+or the 1 ms of refresh, lowest one 0.972 and 1.233 V). Of the crossings, only sa_decision was run
+again: at ss with bcs passives it gives a gain of 2.92 and a decision of 1.45 ns, at ff, 70 C and
+1.08 V a gain of 2.28 and 0.88 ns, and at ss, 0 C and 0.98 V, below the supply range, 3.21 and
+1.69 ns. make hold-bounce and the other blocks' crossings were not run again.
