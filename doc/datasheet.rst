@@ -139,7 +139,7 @@ At the rising edge that takes a write, the sequencer loads WDATA and opens the c
 word's WWLEN for the first half of the cycle. The wordline driver raises WWL to VDDH within 0.9 ns,
 the write drivers drive each WBL to VDD or VSS, and each storage node follows its bitline. When WWL
 falls, half a cycle later, the node keeps that level less the coupling of the wordline's fall (a
-one is stored at about 1.18 V at tt).
+one is stored at about 1.18 V at tt, gc_cell_leakage on the schematic).
 
 Read
 ~~~~
@@ -202,10 +202,9 @@ inverters with a clocked NMOS tail. A set-reset latch holds SDATA between reads.
 
 The preamplifier's input pair has 60 um a side at l = 0.13 um (four instances of 15 um a side,
 interdigitated), in weak inversion, with PMOS diode loads of 3.1/0.2 um and a cross-coupled PMOS
-pair of 0.75/0.2 um, about a quarter of the loads' width. Its tail switch (0.5/2 um) sets 20 uA at
-ss_cold and 37 uA at ff_hot. The cross-coupled
-pair is positive feedback; its hysteresis is measured at every corner (preamp_stability) and is
-below 1e-7 mV.
+pair of 0.8/0.2 um, about a quarter of the loads' width, and a tail switch of 0.5/1.6 um. The
+cross-coupled pair is positive feedback; its hysteresis is measured at every corner
+(preamp_stability, same CI run, extracted sense amplifier) and is below 3e-5 mV.
 
 Layout
 ~~~~~~

@@ -538,3 +538,11 @@ or the 1 ms of refresh, lowest one 0.972 and 1.233 V). Of the crossings, only sa
 again: at ss with bcs passives it gives a gain of 2.92 and a decision of 1.45 ns, at ff, 70 C and
 1.08 V a gain of 2.28 and 0.88 ns, and at ss, 0 C and 0.98 V, below the supply range, 3.21 and
 1.69 ns. make hold-bounce and the other blocks' crossings were not run again.
+
+Flow and offset plumbing
+------------------------
+- The first seq_flow printed its figures as ``seq_flow.route_violations = 0``, which signoff does not
+  read from a command, so every flow row stood unmeasured. The script prints bare names.
+- One 10-sample offset run of the resized sense amplifier gave no value in any sample, because
+  ``make netlists`` rewrote sense_amp.spice while the run read it. It was run again with the
+  netlists left alone.

@@ -51,12 +51,12 @@ read timer then runs on its own, and no edge of RD ends the read.
 
 1. RD's rising edge sets the timer's BUSY latch, which raises PAE. The preamplifiers turn on under
    the precharge, which still holds every RBL.
-2. A release chain of long inverters, about 4 ns at tt, lets the preamplifiers' turn-on settle. Then
+2. A release chain of long inverters, about 4.4 ns at tt (read_timer in the CI run below), lets the preamplifiers' turn-on settle. Then
    PRE_N rises and WLE raises the selected RWL. RBL of a stored one falls, and a stored zero leaves
    RBL at the precharged level.
 3. A replica bitline of about 2.5 C_RBL trips a latch that raises SAE. The sense amplifier's output
    latch takes the decision and holds SDATA until the next SAE.
-4. About 2.4 ns after SAE at tt, a hold chain drops WLE and PRE_N, so the bitlines precharge again.
+4. About 2.4 ns after SAE at tt (same run), a hold chain drops WLE and PRE_N, so the bitlines precharge again.
    About 0.2 ns later BUSY clears, which drops PAE and SAE.
 5. The sequencer samples SDATA at the rising edge that ends the read cycle, into DOUT after a read and
    into the write data of a refresh's write-back.
