@@ -8,13 +8,13 @@ nodes at the written levels, at the same corner.
 
 import argparse
 import math
-import os
 import pathlib
 import re
 import subprocess
 import sys
 
-from measure.offset import DeckDecider, SearchError, SimulationError, bisect_offset, run_ngspice, write_spiceinit
+from measure.offset import (DeckDecider, SearchError, SimulationError, bisect_offset, required, run_ngspice,
+                            write_spiceinit)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -211,13 +211,6 @@ def run_icarus(workdir, bench, parameters, timeout=300):
     if result.returncode != 0 or "FATAL" in output or "$finish called" not in output:
         raise SimulationError(f"{bench} did not finish: {output.strip()[-300:]}")
     return output
-
-
-def required(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set")
-    return value
 
 
 def main(argv=None):
