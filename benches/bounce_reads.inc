@@ -14,8 +14,7 @@
 .param edge_zero=90n
 vvdd vdd_src 0 pwl(0 {vlow} 36n {vlow} 37n {before} {edge_one} {before} {edge_one+1n} {after}
 + 72n {after} 73n {before} {edge_zero} {before} {edge_zero+1n} {after} 120n {after})
-rvdd vdd_src vdd_mid 1
-lvdd vdd_mid vdd_pin 1n
+.include benches/package.inc
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src vddh_pin 1
 vvref vref_src 0 {vdd-0.3}

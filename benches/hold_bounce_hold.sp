@@ -5,8 +5,7 @@ hold_bounce_hold: a one written at the bounce's low edge and held one refresh in
 * supply at the bounce's low edge for the write, then at vdd; WBL low from 25 ns for the whole hold
 .param vlow={vdd-0.05}
 vvdd vdd_src 0 pwl(0 {vlow} 30n {vlow} 31n {vdd})
-rvdd vdd_src vdd_mid 1
-lvdd vdd_mid vdd_pin 1n
+.include benches/package.inc
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src vddh_pin 1
 vvref vref_src 0 {vdd-0.3}

@@ -6,8 +6,7 @@ whole macro with the co-simulated sequencer, checkerboard and inverse, under sup
 * core supply through the package
 * 100 mV p-p trapezoid about vdd, 1 ns edges, 27 ns period, prime to the 20 ns clock
 vvdd vdd_src 0 pulse({vdd-0.05} {vdd+0.05} 3n 1n 1n 12.5n 27n)
-rvdd vdd_src vdd_mid 1
-lvdd vdd_mid vdd_pin 1n
+.include benches/package.inc
 
 * the default tolerance, KLU and trapezoidal steps capped at 1 ns; the looser tolerances of
 * macro_typical made the co-simulation stop on a time reversal under bounce

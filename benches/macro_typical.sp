@@ -5,8 +5,7 @@ whole macro with the co-simulated sequencer, checkerboard and inverse, clean sup
 
 * core supply through the package
 vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd_mid 1
-lvdd vdd_mid vdd_pin 1n
+.include benches/package.inc
 
 * reltol 2e-3, vntol 10 uV, abstol 0.1 nA, KLU and trapezoidal steps capped at 1 ns keep the
 * 2,100-transistor run with its extracted sense amplifiers within its time budget

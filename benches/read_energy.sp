@@ -4,8 +4,7 @@ energy of a 16-bit read of a checkerboard word
 
 * supplies through the package
 vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd_mid 1
-lvdd vdd_mid vdd_pin 1n
+.include benches/package.inc
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src vddh_pin 1
 vvref vref_src 0 {vdd-0.3}

@@ -5,8 +5,7 @@ read margin of one column at the bounce's low edge, from RD to the sequencer's s
 * supply held at the bounce's low edge, through the package
 .param vlow={vdd-0.05}
 vvdd vdd_src 0 {vlow}
-rvdd vdd_src vdd_mid 1
-lvdd vdd_mid vdd_pin 1n
+.include benches/package.inc
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src vddh_pin 1
 vvref vref_src 0 {vdd-0.3}

@@ -10,8 +10,7 @@ read_waveforms: a read of a one and of a zero with a falling bounce edge at SAE,
 .param after={vdd+0.05-0.1*(1-quiet)}
 vvdd vdd_src 0 pwl(0 {vlow} 36n {vlow} 37n {vdd+0.05} {edge_one} {vdd+0.05} {edge_one+1n} {after}
 + 72n {after} 73n {vdd+0.05} {edge_zero} {vdd+0.05} {edge_zero+1n} {after} 120n {after})
-rvdd vdd_src vdd_mid 1
-lvdd vdd_mid vdd_pin 1n
+.include benches/package.inc
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src vddh_pin 1
 vvref vref_src 0 {vdd-0.3}

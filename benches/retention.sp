@@ -4,10 +4,7 @@ retention of one column with the clock stopped
 
 * supplies through the package
 vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd_mid 1
-lvdd vdd_mid vdd_pin 1n
-* pad capacitance; without it trapezoidal steps stalled on vdd_mid at ff_hot
-cvdd_mid vdd_mid 0 10f
+.include benches/package.inc
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src vddh_pin 1
 vvref vref_src 0 {vdd-0.3}

@@ -1,6 +1,7 @@
 sa_offset: one bisection step, sense amplifier decision at a dc input difference
 
-* measure/offset.py fills in the fields between at signs for each step
+* measure/offset.py fills in the fields between at signs, loads the circuit once in one ngspice
+* process, and for each step sets vdv to the input difference and runs the control lines again
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
@@ -17,8 +18,9 @@ vref vrefsrc 0 {vref}
 rref vrefsrc vref 1k
 xcdec vref 0 cap_cmim w=26u l=26u
 
-* read bitline from a dc source at vref + dv, drains and wire on the node
-vrbl rblsrc 0 {vref+dv}
+* read bitline from a dc source at vref + dv (vdv stacked on a copy of vref), drains and wire on the node
+vrbl rblbase 0 {vref}
+vdv rblsrc rblbase {dv}
 rrbl rblsrc rbl 2k
 xcrbl rbl 0 cparasitic c=14f
 

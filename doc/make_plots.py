@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.figures import FigureError, read_figure  # noqa: E402
 from measure.waveform import WaveformError, read_table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
@@ -28,7 +29,6 @@ WAVEFORM_CORNER = "ss_cold"
 WAVEFORM_CONFIG = "signoff/daylong.toml"
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 SENSE_AMP_LINE = re.compile(r"^\* sense_amp(, extracted by \w+)?$")
 
 
@@ -52,25 +52,12 @@ def read_text(path):
 
 def parse_figures(text, names, source="log"):
     """Values of the named `name = number` lines; each must appear once, as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match and match.group(1) in names:
-            found.setdefault(match.group(1), []).append(match.group(2))
     values = {}
     for name in names:
-        fields = found.get(name)
-        if not fields:
-            raise PlotInputError(f"{source} prints no {name}")
-        if len(fields) > 1:
-            raise PlotInputError(f"{source} prints {name} {len(fields)} times")
         try:
-            value = float(fields[0])
-        except ValueError:
-            raise PlotInputError(f"{source} prints {name} as {fields[0]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise PlotInputError(f"{source} prints {name} as {fields[0]}")
-        values[name] = value
+            values[name] = read_figure(text, name)
+        except FigureError as error:
+            raise PlotInputError(f"{source} {error}") from None
     return values
 
 

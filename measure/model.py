@@ -12,13 +12,13 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from measure.offset import (DeckDecider, SearchError, SimulationError, bisect_offset, required, run_ngspice,
-                            write_spiceinit)
+from measure import figures
+from measure.offset import (NgspiceSession, SearchError, SessionDecider, SimulationError, bisect_offset, required,
+                            run_ngspice, write_spiceinit)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 READ_ALPHA = 1.3
 SN_LOW_V = 0.8
@@ -34,15 +34,10 @@ BITLINE_WIRE_FF = 6.4
 
 
 def read_figure(output, name):
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise SimulationError(f"expected one line '{name} = number', found {len(found)}")
-    if not re.fullmatch(NUMBER, found[0]):
-        raise SimulationError(f"'{name} = {found[0]}' is not a number")
-    value = float(found[0])
-    if not math.isfinite(value):
-        raise SimulationError(f"{name} is {value}")
-    return value
+    try:
+        return figures.read_figure(output, name)
+    except figures.FigureError as error:
+        raise SimulationError(f"the output {error}") from None
 
 
 def compose_deck(text, includes, replacements=()):
@@ -135,29 +130,33 @@ class Corner:
         return self.runner(path, self.workdir)
 
 
-def block_parameters(corner, vdd):
-    cell = corner.run("cell_low", "benches/gc_cell_leakage.sp")
-    cell_high = corner.run("cell_high", "benches/gc_cell_leakage.sp",
-                           [(f"vwbl4 wbl4_src 0 {SN_LOW_V}", f"vwbl4 wbl4_src 0 {SN_HIGH_V}")])
+# the block runs that give the model's parameters: name, deck and the deck's replacements
+BLOCK_RUNS = [
+    ("cell_low", "benches/gc_cell_leakage.sp", ()),
+    ("cell_high", "benches/gc_cell_leakage.sp", [(f"vwbl4 wbl4_src 0 {SN_LOW_V}", f"vwbl4 wbl4_src 0 {SN_HIGH_V}")]),
+    ("leakage", "benches/model_leakage.sp", ()),
+    ("timer", "benches/read_timer.sp", ()),
+    ("latch_small", "benches/sa_decision.sp", ()),
+    ("latch_large", "benches/sa_decision.sp", [(".param dv=0.02", f".param dv={LARGE_INPUT_MV / 1000:g}")]),
+    ("bitline", "benches/model_bitline.sp", ()),
+]
+
+
+def block_parameters(outputs, vdd):
+    """The model's parameters from the outputs of the block runs, by run name."""
+    cell = outputs["cell_low"]
     read_low = read_figure(cell, "read_ua")
-    read_high = read_figure(cell_high, "read_ua")
+    read_high = read_figure(outputs["cell_high"], "read_ua")
     storage_ff = read_figure(cell, "c_sn_ff")
     droop_low = read_figure(cell, "droop_mv_per_us")
     write_device_pa = read_figure(cell, "write_device_leak_pa")
 
-    leakage = corner.run("leakage", "benches/model_leakage.sp")
+    leakage = outputs["leakage"]
     slope = droop_slope_v(read_figure(leakage, "high_level_v"), read_figure(leakage, "droop_high_level_mv_per_us"),
                           read_figure(leakage, "low_level_v"), read_figure(leakage, "droop_low_level_mv_per_us"))
 
-    timer = corner.run("timer", "benches/read_timer.sp")
-    rd_to_rwl = read_figure(timer, "rwl_ns")
-    rd_to_sae = read_figure(timer, "sae_ns")
-
-    small = corner.run("latch_small", "benches/sa_decision.sp")
-    large = corner.run("latch_large", "benches/sa_decision.sp",
-                       [(".param dv=0.02", f".param dv={LARGE_INPUT_MV / 1000:g}")])
-
-    bitline = corner.run("bitline", "benches/model_bitline.sp")
+    rd_to_rwl = read_figure(outputs["timer"], "rwl_ns")
+    rd_to_sae = read_figure(outputs["timer"], "sae_ns")
 
     return {
         "supply_v": vdd,
@@ -171,23 +170,49 @@ def block_parameters(corner, vdd):
         "read_current_sn_v": SN_LOW_V,
         "read_threshold_v": threshold_from_currents(read_low, read_high),
         "read_alpha": READ_ALPHA,
-        "bitline_devices_ff": read_figure(bitline, "bitline_devices_ff"),
+        "bitline_devices_ff": read_figure(outputs["bitline"], "bitline_devices_ff"),
         "bitline_wire_ff": BITLINE_WIRE_FF,
-        "decision_small_ns": read_figure(small, "decision_nominal_ns"),
+        "decision_small_ns": read_figure(outputs["latch_small"], "decision_nominal_ns"),
         "small_input_mv": SMALL_INPUT_MV,
-        "decision_large_ns": read_figure(large, "decision_nominal_ns"),
+        "decision_large_ns": read_figure(outputs["latch_large"], "decision_nominal_ns"),
         "large_input_mv": LARGE_INPUT_MV,
         "rd_to_rwl_ns": rd_to_rwl,
         "rwl_to_sae_ns": rd_to_sae - rd_to_rwl,
     }
 
 
-def nominal_offset_mv(corner, fields, steps):
+def nominal_offset_mv(corner, fields, steps, session_factory=NgspiceSession):
     template = (ROOT / "benches" / "sa_offset.sp").read_text()
-    decider = DeckDecider(template, fields, corner.workdir, corner.runner)
-    # the bisection finds the RBL - VREF difference at which SDATA flips; the model takes
-    # VREF - RBL, so the sign turns
-    return -bisect_offset(decider, -40.0, 40.0, steps)
+    decider = SessionDecider(template, fields, corner.workdir, session_factory)
+    try:
+        # the bisection finds the RBL - VREF difference at which SDATA flips; the model takes
+        # VREF - RBL, so the sign turns
+        return -bisect_offset(decider, -40.0, 40.0, steps)
+    finally:
+        decider.close()
+
+
+def column_read(corner, one_written_v):
+    return corner.run("column_read", "benches/model_column_read.sp",
+                      [("@SN_ONE@", f"{one_written_v:.4f}"), ("@SN_ZERO@", "0")])
+
+
+def corner_runs(corner, fields, offset_steps, workers, with_column=True, session_factory=NgspiceSession):
+    """Every simulation of one corner, independent ones side by side in up to `workers` processes.
+
+    The column's transistor read needs the written level of a one from cell_low and is the longest
+    run, so it starts as soon as cell_low has finished. Returns the block outputs by name, the
+    offset and the column's output (None without the column).
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {name: pool.submit(corner.run, name, deck, replacements) for name, deck, replacements in BLOCK_RUNS[:3]}
+        one_written_v = read_figure(runs["cell_low"].result(), "one_written_v")
+        column = pool.submit(column_read, corner, one_written_v) if with_column else None
+        for name, deck, replacements in BLOCK_RUNS[3:]:
+            runs[name] = pool.submit(corner.run, name, deck, replacements)
+        offset = pool.submit(nominal_offset_mv, corner, fields, offset_steps, session_factory)
+        outputs = {name: run.result() for name, run in runs.items()}
+        return outputs, offset.result(), column.result() if column else None
 
 
 def run_icarus(workdir, bench, parameters, timeout=300):
@@ -217,6 +242,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.model",
                                      description="macro model against the transistors at one corner")
     parser.add_argument("--offset-steps", type=int, default=8)
+    parser.add_argument("--workers", type=int, default=3,
+                        help="simulations run side by side at this corner (each ngspice on one thread)")
     parser.add_argument("--records", action="store_true",
                         help="run the model's long records (100 us hold, 1 ms of refresh) instead of the access")
     arguments = parser.parse_args(argv)
@@ -230,10 +257,12 @@ def main(argv=None):
         vdd = float(required("SIGNOFF_VDD"))
         write_spiceinit(workdir, required("PDK_ROOT"))
         corner = Corner(workdir, header, netlist, stdcells)
-
-        parameters = block_parameters(corner, vdd)
         fields = {"HEADER": header, "NETLIST": netlist, "STDCELLS": stdcells}
-        parameters["offset_mv"] = nominal_offset_mv(corner, fields, arguments.offset_steps)
+
+        outputs, offset_mv, column = corner_runs(corner, fields, arguments.offset_steps, arguments.workers,
+                                                 with_column=not arguments.records)
+        parameters = block_parameters(outputs, vdd)
+        parameters["offset_mv"] = offset_mv
         for name, value in parameters.items():
             print(f"{name} = {value:.6g}")
 
@@ -245,8 +274,6 @@ def main(argv=None):
         model = run_icarus(workdir, "model_read", parameters)
         model_ns = {value: read_figure(model, f"model_access_{value}_ns") for value in ("one", "zero")}
 
-        column = corner.run("column_read", "benches/model_column_read.sp",
-                            [("@SN_ONE@", f"{parameters['one_written_v']:.4f}"), ("@SN_ZERO@", "0")])
         transistor_ns, lost = transistor_access(column)
         error_pct = access_error_pct(model_ns, transistor_ns, lost)
     except (SimulationError, SearchError, ValueError, OSError) as error:

@@ -9,9 +9,14 @@ reversed flip means crossed inputs.
 import argparse
 import os
 import pathlib
+import queue
 import re
 import subprocess
 import sys
+import threading
+import time
+
+from measure.figures import FigureError, read_figure
 
 
 class SimulationError(RuntimeError):
@@ -45,14 +50,11 @@ def bisect_offset(decide, low_mv=-40.0, high_mv=40.0, steps=12):
     return (low_mv + high_mv) / 2
 
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
 def read_level(output, name):
-    found = re.findall(rf"^\s*{name}\s*=\s*({NUMBER})\s*$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise SimulationError(f"expected one line '{name} = number' in the simulator output, found {len(found)}")
-    return float(found[0])
+    try:
+        return read_figure(output, name)
+    except FigureError as error:
+        raise SimulationError(f"the simulator output {error}") from None
 
 
 def classify(output):
@@ -90,28 +92,111 @@ def write_spiceinit(workdir, pdk_root):
     (workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-class DeckDecider:
-    def __init__(self, template, fields, workdir, runner=run_ngspice):
-        self.template = template
-        self.fields = fields
-        self.workdir = pathlib.Path(workdir)
-        self.runner = runner
-        self.steps = 0
+STEP_END = "offset_step_end"
+ERROR_LINE = re.compile(r"^\s*(?:Error\b.*|.*\bfailed!.*)$", re.MULTILINE)
 
-    def deck_text(self, difference_mv):
-        text = self.template
-        for key, value in {**self.fields, "DV": f"{difference_mv / 1000:.9g}"}.items():
-            text = text.replace(f"@{key}@", str(value))
-        left = re.findall(r"@[A-Z_]+@", text)
+
+class NgspiceSession:
+    """One interactive ngspice process (pipe mode) with the circuit loaded once.
+
+    step() sends control lines and returns what ngspice printed up to an end marker. The whole
+    transcript is kept in NAME.log in the working folder.
+    """
+
+    def __init__(self, deck, workdir, timeout=120):
+        self.workdir = pathlib.Path(workdir)
+        self.log = self.workdir / (pathlib.Path(deck).stem + ".log")
+        self.timeout = timeout
+        self.transcript = []
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.workdir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def step(self, commands):
+        try:
+            self.process.stdin.write(commands.rstrip("\n") + f"\necho {STEP_END}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            raise SimulationError(f"ngspice has stopped: {error}") from error
+        output = []
+        deadline = time.monotonic() + self.timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                self.process.kill()
+                self.process.wait()
+                raise SimulationError(f"an ngspice step timed out after {self.timeout} s") from None
+            if line is None:
+                self.close()
+                raise SimulationError(f"ngspice ended in a step with {self.process.returncode}")
+            if line.strip() == STEP_END:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.transcript.append(text)
+        self.log.write_text("".join(self.transcript))
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+
+
+def split_control(template):
+    """The deck's circuit (ended by .end) and the control lines of one step."""
+    found = re.search(r"^\.control\s*\n(.*?)^\.endc\s*$", template, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise SimulationError("the deck has no .control block")
+    circuit = template[:found.start()] + ".end\n"
+    return circuit, found.group(1)
+
+
+class SessionDecider:
+    """Each bisection step in one ngspice process: the circuit is loaded once, and every step sets the
+    input difference on the deck's source vdv and runs the deck's control lines again, so the
+    sample's mismatch and the parsed circuit are shared by all steps."""
+
+    def __init__(self, template, fields, workdir, session_factory=NgspiceSession, name="offset_session"):
+        self.workdir = pathlib.Path(workdir)
+        circuit, self.control = split_control(template)
+        for key, value in {**fields, "DV": "0"}.items():
+            circuit = circuit.replace(f"@{key}@", str(value))
+        left = re.findall(r"@[A-Z_]+@", circuit + self.control)
         if left:
             raise SimulationError(f"template fields left unfilled: {', '.join(sorted(set(left)))}")
-        return text
+        if not re.search(r"^vdv\s", circuit, re.MULTILINE | re.IGNORECASE):
+            raise SimulationError("the deck has no source vdv for the input difference")
+        deck = self.workdir / f"{name}.sp"
+        deck.write_text(circuit)
+        self.session = session_factory(deck, self.workdir)
+        self.steps = 0
+
+    def commands(self, difference_mv):
+        return f"alter vdv dc = {difference_mv / 1000:.9g}\n{self.control}destroy all\n"
 
     def __call__(self, difference_mv):
         self.steps += 1
-        deck = self.workdir / f"offset_step_{self.steps:02d}.sp"
-        deck.write_text(self.deck_text(difference_mv))
-        return classify(self.runner(deck, self.workdir))
+        output = self.session.step(self.commands(difference_mv))
+        failed = ERROR_LINE.search(output)
+        if failed:
+            raise SimulationError(f"step {self.steps} at {difference_mv:g} mV: {failed.group(0).strip()}")
+        return classify(output)
+
+    def close(self):
+        self.session.close()
 
 
 def required(name):
@@ -121,7 +206,7 @@ def required(name):
     return value
 
 
-def main(argv=None, runner=run_ngspice):
+def main(argv=None, session_factory=NgspiceSession):
     parser = argparse.ArgumentParser(prog="python3 -m measure.offset",
                                      description="bisect the sense amplifier's input offset")
     parser.add_argument("--template", default="benches/sa_offset.sp")
@@ -139,10 +224,13 @@ def main(argv=None, runner=run_ngspice):
             / "spice" / "sg13g2_stdcell.spice",
         }
         template = pathlib.Path(arguments.template).read_text()
-        if runner is run_ngspice:
+        if session_factory is NgspiceSession:
             write_spiceinit(workdir, required("PDK_ROOT"))
-        decider = DeckDecider(template, fields, workdir, runner)
-        offset = bisect_offset(decider, arguments.low_mv, arguments.high_mv, arguments.steps)
+        decider = SessionDecider(template, fields, workdir, session_factory)
+        try:
+            offset = bisect_offset(decider, arguments.low_mv, arguments.high_mv, arguments.steps)
+        finally:
+            decider.close()
     except (SimulationError, SearchError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

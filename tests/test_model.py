@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from measure.model import access_error_pct, compose_deck, droop_slope_v, transistor_access, model_parameter_lines, read_figure, threshold_from_currents
+from measure.model import (BLOCK_RUNS, access_error_pct, compose_deck, corner_runs, droop_slope_v, model_parameter_lines,
+                           read_figure, threshold_from_currents, transistor_access)
 from measure.offset import SimulationError
 
 
@@ -140,3 +141,68 @@ def test_zero_after_a_lost_one_is_left_out():
 def test_zero_without_an_edge_after_a_right_one_is_undecided():
     with pytest.raises(SimulationError):
         transistor_access(COLUMN_READ.format(one=1.2, zero=0.0) + "access_one_ns = 2.3\n")
+
+
+class FakeCorner:
+    """Answers each block run with fixed figures and records the order of the runs."""
+
+    def __init__(self, workdir, fail=None):
+        self.workdir = workdir
+        self.fail = fail
+        self.started = []
+        self.column_level = None
+
+    def run(self, name, deck, replacements=()):
+        self.started.append(name)
+        if name == self.fail:
+            raise SimulationError(f"ngspice exited with 1 on {name}.sp")
+        if name == "column_read":
+            self.column_level = replacements[0][1]
+            return "column\n"
+        return f"one_written_v = {0.95 if name == 'cell_low' else 0.5}\nname = {name}\n"
+
+
+class ThresholdSession:
+    def __init__(self, threshold_mv):
+        self.threshold_mv = threshold_mv
+
+    def __call__(self, deck, workdir):
+        return self
+
+    def step(self, commands):
+        difference_mv = 1000 * float(commands.split("alter vdv dc =")[1].split()[0])
+        level = 1.2 if difference_mv < self.threshold_mv else 0.0
+        return f"sdata_level = {level}\nsupply_level = 1.2\n"
+
+    def close(self):
+        pass
+
+
+FIELDS = {"HEADER": "h.spice", "NETLIST": "n.spice", "STDCELLS": "s.spice"}
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_corner_runs_make_every_run_once(tmp_path, workers):
+    corner = FakeCorner(tmp_path)
+    outputs, offset_mv, column = corner_runs(corner, FIELDS, 10, workers, session_factory=ThresholdSession(-3.0))
+    names = [name for name, _, _ in BLOCK_RUNS]
+    assert sorted(corner.started) == sorted(names + ["column_read"])
+    assert {name: f"name = {name}" in text for name, text in outputs.items()} == dict.fromkeys(names, True)
+    # the column starts from the written one of cell_low, and after it
+    assert corner.column_level == "0.9500"
+    assert corner.started.index("column_read") > corner.started.index("cell_low")
+    assert column == "column\n"
+    # VREF - RBL: the sign of the bisection's RBL - VREF difference turns
+    assert offset_mv == pytest.approx(3.0, abs=80 / 2**10)
+
+
+def test_corner_runs_without_the_column(tmp_path):
+    corner = FakeCorner(tmp_path)
+    _, _, column = corner_runs(corner, FIELDS, 4, 2, with_column=False, session_factory=ThresholdSession(1.0))
+    assert column is None and "column_read" not in corner.started
+
+
+@pytest.mark.parametrize("fail", ["cell_low", "bitline", "column_read"])
+def test_a_failed_run_fails_the_corner(tmp_path, fail):
+    with pytest.raises(SimulationError, match=fail):
+        corner_runs(FakeCorner(tmp_path, fail), FIELDS, 4, 3, session_factory=ThresholdSession(1.0))

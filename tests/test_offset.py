@@ -69,13 +69,30 @@ def test_missing_or_repeated_lines_fail(text):
         offset.classify(text)
 
 
-def fake_runner(threshold_mv):
-    def run(deck, workdir):
-        text = deck.read_text()
-        difference_v = float(text.split(".param dv=")[1].split()[0])
-        name = "offset_one.log" if difference_v * 1000 < threshold_mv else "offset_zero.log"
+class FakeSession:
+    """Stands in for ngspice: answers each step with a one below the threshold and a zero above it."""
+
+    def __init__(self, threshold_mv, answer=None):
+        self.threshold_mv = threshold_mv
+        self.answer = answer
+        self.commands = []
+        self.closed = False
+        self.deck = None
+
+    def __call__(self, deck, workdir):
+        self.deck = pathlib.Path(deck)
+        return self
+
+    def step(self, commands):
+        self.commands.append(commands)
+        if self.answer is not None:
+            return self.answer
+        difference_v = float(commands.split("alter vdv dc =")[1].split()[0])
+        name = "offset_one.log" if difference_v * 1000 < self.threshold_mv else "offset_zero.log"
         return (CASES / name).read_text()
-    return run
+
+    def close(self):
+        self.closed = True
 
 
 @pytest.fixture
@@ -88,36 +105,115 @@ def signoff_environment(tmp_path, monkeypatch):
 
 
 def test_command_prints_offset(signoff_environment, capsys):
-    assert offset.main([], runner=fake_runner(-2.5)) == 0
+    session = FakeSession(-2.5)
+    assert offset.main([], session_factory=session) == 0
     printed = capsys.readouterr().out
     value = float(printed.split("offset_mv =")[1].split()[0])
     assert abs(value + 2.5) <= RESOLUTION_MV
-    deck = (signoff_environment / "offset_step_01.sp").read_text()
+    deck = session.deck.read_text()
     assert str(signoff_environment / "cells.spice") in deck
-    assert "@" not in deck.split(".control")[0]
+    assert "@" not in deck and ".control" not in deck
+    # the first two steps are the range's ends, in volts on vdv
+    assert session.commands[0].startswith("alter vdv dc = -0.04\n")
+    assert session.commands[1].startswith("alter vdv dc = 0.04\n")
+    assert "echo sdata_level" in session.commands[0]
+    assert session.closed
 
 
 def test_command_fails_on_garbled_output(signoff_environment, capsys):
-    def garbled(deck, workdir):
-        return (CASES / "offset_garbled.log").read_text()
-
-    assert offset.main([], runner=garbled) != 0
+    session = FakeSession(0, answer=(CASES / "offset_garbled.log").read_text())
+    assert offset.main([], session_factory=session) != 0
     assert "offset_mv" not in capsys.readouterr().out
+    assert session.closed
+
+
+def test_command_fails_on_an_error_line(signoff_environment, capsys):
+    answer = (CASES / "offset_one.log").read_text() + "Error: no such vector level\n"
+    assert offset.main([], session_factory=FakeSession(0, answer=answer)) != 0
+    assert "no such vector" in capsys.readouterr().err
 
 
 def test_command_fails_when_the_simulator_fails(signoff_environment):
-    def crash(deck, workdir):
-        raise offset.SimulationError("ngspice exited with 1")
+    class Crashing(FakeSession):
+        def step(self, commands):
+            raise offset.SimulationError("ngspice ended in a step with 1")
 
-    assert offset.main([], runner=crash) != 0
+    assert offset.main([], session_factory=Crashing(0)) != 0
 
 
 def test_command_fails_without_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert offset.main([], runner=fake_runner(0)) != 0
+    assert offset.main([], session_factory=FakeSession(0)) != 0
 
 
 def test_unfilled_template_field_fails(tmp_path):
-    decider = offset.DeckDecider("x @HEADER@ @OTHER@ @DV@", {"HEADER": "h"}, tmp_path, fake_runner(0))
+    template = "title\nvdv a b @DV@\nx @HEADER@ @OTHER@\n.control\nrun\n.endc\n.end\n"
     with pytest.raises(offset.SimulationError, match="OTHER"):
-        decider(1.0)
+        offset.SessionDecider(template, {"HEADER": "h"}, tmp_path, FakeSession(0))
+
+
+def test_deck_without_the_difference_source_fails(tmp_path):
+    template = "title\nvrbl a b @DV@\n.control\nrun\n.endc\n.end\n"
+    with pytest.raises(offset.SimulationError, match="vdv"):
+        offset.SessionDecider(template, {}, tmp_path, FakeSession(0))
+
+
+def test_deck_without_control_lines_fails(tmp_path):
+    with pytest.raises(offset.SimulationError, match="control"):
+        offset.SessionDecider("title\nvdv a 0 @DV@\n.end\n", {}, tmp_path, FakeSession(0))
+
+
+DIVIDER = """divider: out is half of vdv
+vdv in 0 @DV@
+r1 in out 1k
+r2 out 0 1k
+.control
+op
+echo half = $&v(out)
+.endc
+.end
+"""
+
+
+def test_ngspice_session_keeps_one_process(tmp_path):
+    decider = offset.SessionDecider(DIVIDER, {}, tmp_path, offset.NgspiceSession)
+    try:
+        # unequal values in both orders: each step answers its own input
+        for difference_mv in (300.0, -120.0, 300.0):
+            output = decider.session.step(decider.commands(difference_mv))
+            assert offset.read_level(output, "half") == pytest.approx(difference_mv / 2000, abs=1e-9)
+        process = decider.session.process
+        assert process.poll() is None
+    finally:
+        decider.close()
+    assert process.poll() is not None
+    assert "half =" in (tmp_path / "offset_session.log").read_text()
+
+
+def test_ngspice_session_reports_a_failed_command(tmp_path):
+    decider = offset.SessionDecider(DIVIDER.replace("$&v(out)", "$&nosuch"), {}, tmp_path, offset.NgspiceSession)
+    try:
+        with pytest.raises(offset.SimulationError):
+            decider(10.0)
+    finally:
+        decider.close()
+
+
+def test_ngspice_session_that_ends_fails(tmp_path):
+    decider = offset.SessionDecider(DIVIDER.replace("op\n", "quit\n"), {}, tmp_path, offset.NgspiceSession)
+    try:
+        with pytest.raises(offset.SimulationError, match="ended"):
+            decider(10.0)
+    finally:
+        decider.close()
+
+
+def test_ngspice_session_times_out(tmp_path):
+    slow = DIVIDER.replace("r2 out 0 1k", "r2 out 0 1k\nc1 out 0 1n").replace("op\n", "tran 1p 10m\n")
+    decider = offset.SessionDecider(slow, {}, tmp_path,
+                                    lambda deck, workdir: offset.NgspiceSession(deck, workdir, timeout=0.5))
+    try:
+        with pytest.raises(offset.SimulationError, match="timed out"):
+            decider(10.0)
+    finally:
+        decider.close()
