@@ -39,9 +39,11 @@ xrig wwlen0 wwlen1 rwlen0 rwlen1 wdata rd vref sdata vdd_pin vddh_pin 0
 xseq_in sdata_seq sdata vdd_pin 0 sg13g2_buf_1
 
 .save v(sdata) v(vdd_pin) v(xrig.xcol.xcell0.sn) v(xrig.xcol.xcell1.sn)
-* trapezoidal steps, since gear with 20 ns steps stalled on the supply inductor at ss_cold
+* trapezoidal steps, since gear with 20 ns steps stalled on the supply inductor at ss_cold; steps of
+* up to 100 ns through the holds gave the same figures as 20 ns within 0.003 mV at every corner, in
+* half the CPU time (design notes, CI time)
 .option method=trap
-.tran 50p 200.13u 0 20n
+.tran 50p 200.13u 0 100n
 
 .control
 run
