@@ -10,11 +10,10 @@ import argparse
 import math
 import pathlib
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from measure import figures
+from measure import figures, icarus
 from measure.offset import (NgspiceSession, SearchError, SessionDecider, SimulationError, bisect_offset, required,
                             run_ngspice, write_spiceinit)
 
@@ -217,25 +216,13 @@ def corner_runs(corner, fields, offset_steps, workers, with_column=True, session
 
 def run_icarus(workdir, bench, parameters, timeout=300):
     (workdir / "model_parameters.svh").write_text(model_parameter_lines(parameters))
-    image = workdir / f"{bench}.vvp"
-    sources = [ROOT / "rtl" / "daylong_model.sv", ROOT / "benches" / f"{bench}.sv"]
+    sources = [ROOT / "benches" / f"{bench}.sv", ROOT / "rtl" / "daylong_model.sv"]
     if bench == "model_records":
-        sources.insert(0, ROOT / "rtl" / "daylong_sequencer.sv")
-    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(workdir), "-o", str(image)]
-                                 + [str(path) for path in sources], capture_output=True, text=True)
-    (workdir / f"{bench}_compile.log").write_text(compile_run.stdout + compile_run.stderr)
-    if compile_run.returncode != 0:
-        raise SimulationError(f"iverilog failed on {bench}: {compile_run.stderr.strip()}")
+        sources.append(ROOT / "rtl" / "daylong_sequencer.sv")
     try:
-        result = subprocess.run(["vvp", "-n", str(image)], cwd=workdir, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{bench} timed out after {timeout} s") from error
-    output = result.stdout + result.stderr
-    (workdir / f"{bench}.log").write_text(output)
-    if result.returncode != 0 or "FATAL" in output or "$finish called" not in output:
-        raise SimulationError(f"{bench} did not finish: {output.strip()[-300:]}")
-    return output
+        return icarus.run_bench(workdir, bench, sources, include_dirs=[workdir], timeout=timeout)
+    except icarus.IcarusError as error:
+        raise SimulationError(str(error)) from None
 
 
 def main(argv=None):

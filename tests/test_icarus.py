@@ -1,14 +1,15 @@
 """The Icarus runner fails whatever a bench leaves unfinished, and the sequencer's benches catch a wrong refresh cadence and an unknown output."""
 
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNNER = ROOT / "benches/run_icarus.sh"
 
 STUB_SEQUENCER = "module daylong_sequencer; endmodule\n"
 
@@ -72,12 +73,12 @@ def project(tmp_path, reset_bench=GOOD_RESET, sequencer=STUB_SEQUENCER, model=No
 
 
 def run(root, bench="seq_reset", limit=None, signoff_dir=True):
-    environment = {"PATH": "/usr/local/bin:/usr/bin:/bin"}
+    environment = {"PATH": os.environ["PATH"], "PYTHONPATH": str(ROOT)}
     if signoff_dir:
         environment["SIGNOFF_DIR"] = str(root / "run")
     if limit is not None:
         environment["ICARUS_TIME_LIMIT"] = str(limit)
-    result = subprocess.run(["bash", str(RUNNER), bench], cwd=root, env=environment,
+    result = subprocess.run([sys.executable, "-m", "measure.icarus", bench], cwd=root, env=environment,
                             capture_output=True, text=True, timeout=300)
     return result.returncode, result.stdout
 

@@ -205,7 +205,7 @@ and the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk).
 | spice/ | column.spice and daylong_analog.spice, typed out by make_column.py and make_analog.py |
 | rtl/ | daylong_sequencer.sv, the real-number model daylong_model.sv, and the co-simulation wrapper daylong_cosim.sv with the macro benches' stimulus |
 | flow/ | seq_flow.sh, the sequencer's constraints and the flow's track and routing settings |
-| benches/ | ngspice decks, the Icarus benches of the sequencer and the model, and their runner run_icarus.sh; macro_rig.inc and column_rig.inc are typed out by make_macro.py and make_rig.py |
+| benches/ | ngspice decks, the Icarus benches of the sequencer and the model (run by measure/icarus.py); macro_rig.inc and column_rig.inc are typed out by make_macro.py and make_rig.py |
 | measure/ | offset bisection, bit-error counting, energy integration, the model's parameters and agreement, and the kit-rule measurement, with tests in tests/ |
 | signoff/ | daylong.toml, sense_amp.toml, the locked limits, the pending list, and crossings/ for the crossings outside CI |
 | tests/ | unit tests, the inputs they write in tests/cases/, and the planted faults' patches in tests/faults/ |
