@@ -50,7 +50,7 @@ build/seq/daylong_cosim.vvp: $(SEQ_SOURCES)
 .PHONY: macro
 
 macro: build
-	@echo "macro: read_access at tt, one column reads a one and a zero at 0 and 70 C (two ngspice runs of about 2 minutes)"
+	@echo "macro: read_access at tt, one column reads a one and a zero at 0 and 70 C (two ngspice runs of about a minute)"
 	signoff sim signoff/daylong.toml read_access --corner tt --out build/macro/read_access
 	@echo "macro: macro_typical at tt, the whole macro and the co-simulated sequencer write and read both patterns (one ngspice run of about 20 minutes)"
 	signoff sim signoff/daylong.toml macro_typical --corner tt --out build/macro/macro_typical

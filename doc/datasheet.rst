@@ -110,23 +110,25 @@ samples it at edge n+2 or later.
      - 7.01 ns
      - 3.55 ns
    * - RWL at 50%
-     - 4.52 ns
+     - 4.53 ns
      - 7.18 ns
-     - 3.60 ns
+     - 3.62 ns
    * - SAE at 50%
-     - 6.16 ns
+     - 6.17 ns
      - 10.31 ns
      - 4.60 ns
    * - SDATA at the sequencer's input
-     - 6.99 ns
-     - 11.81 ns
-     - 5.13 ns
+     - 7.00 ns
+     - 11.82 ns
+     - 5.15 ns
 
-The table comes from the bench read_margin in the clean-clone CI run of commit 2e84a48 (transistors,
-extracted sense amplifier), with the supply held at the bounce's low edge. SDATA comes 4.59 ns after
+The table comes from the bench read_margin in the clean-clone CI run of commit fca7c69 (transistors,
+extracted sense amplifier), with the supply held at the bounce's low edge. SDATA comes 4.60 ns after
 RD at the earliest, at ff, 0 C and the bounce's high edge (read_margin at ff_hot with temp=0 and
-vdd=1.42, run by signoff sim on commit 049c102, the same circuit). flow/daylong_sequencer.sdc holds
-11.81 and 4.59 ns as the slowest and fastest RD-to-SDATA delays of the read loop. Each read draws
+vdd=1.42, run by signoff sim on commit 0cb4ed0, the same circuit; 4.59 ns on commit 049c102 with the
+bench's earlier step control). flow/daylong_sequencer.sdc holds 11.822 and 4.589 ns as the slowest
+and fastest RD-to-SDATA delays of the read loop, the larger maximum and the smaller minimum of the
+two step controls. Each read draws
 15.4 fC from VREF, and VREF dips 11.4 to 22.8 mV at SAE (read_access, same CI run).
 
 Operation
@@ -214,7 +216,7 @@ column pitches of an estimated 5 um gain cell, so the 16 sense amplifiers sit in
 Both input pairs (the preamplifier's, and the latch's first stage) are interdigitated with dummy
 fingers at their ends, the two halves of the latch are mirrored about the cell's vertical axis, and
 substrate ties lie within the LU.b distance of every N+ area. In the clean-clone CI run of commit
-2e84a48 the layout has no DRC error in the kit's KLayout deck, matches its schematic in LVS, and
+fca7c69 the layout has no DRC error in the kit's KLayout deck, matches its schematic in LVS, and
 its extracted netlist carries 59 fF of wiring in 130 capacitors. The extracted netlist replaces the
 schematic in every bench.
 
@@ -241,7 +243,7 @@ overrides (benches/model_read.sv shows how).
 Results
 -------
 
-Every figure below comes from one run of ``bash .ci/run`` on a clean clone of commit 2e84a48, which
+Every figure below comes from one run of ``bash .ci/run`` on a clean clone of commit fca7c69, which
 ran ``signoff run`` on signoff/daylong.toml at the five corners and then on signoff/sense_amp.toml.
 The sense amplifier is simulated from its extracted layout in every bench; the gain cell, the
 drivers, the read timer and the kit cells are simulated from their schematics with estimated wire
@@ -268,7 +270,7 @@ model parameterised from the same run's block simulations.
      - transistors, extracted sense amplifier
    * - read access, RWL to SDATA (access_time)
      - at most 8 ns
-     - 1.37 to 3.94 ns
+     - 1.36 to 3.94 ns
      - ss_cold, 70 C
      - transistors, extracted sense amplifier
    * - input offset sigma, 30 seeds a corner (offset_sigma)
@@ -278,7 +280,7 @@ model parameterised from the same run's block simulations.
      - transistors with mismatch, extracted sense amplifier
    * - kickback on the read bitline (kickback)
      - at most 10 mV
-     - 2.03 to 5.37 mV
+     - 2.04 to 5.37 mV
      - ff_hot
      - transistors, extracted sense amplifier
    * - reads lost after a 20 us hold at 70 C (retention_20us)
@@ -293,7 +295,7 @@ model parameterised from the same run's block simulations.
      - transistors, extracted sense amplifier
    * - model's access against the transistors' (model_access_agreement)
      - at most 20%
-     - 3.94 to 5.60%
+     - 3.53 to 5.56%
      - ss_cold
      - model and transistors
    * - hysteresis of the preamplifier (preamp_stability)
@@ -346,7 +348,7 @@ sigma of at most 2.5 mV (offset_sigma_stretch) is missed at every corner (3.03 t
      - 0.13 to 0.21 ns
    * - SDATA settled before SAE falls, before the sampling edge, timer re-armed (read_margin_*)
      - at least 1.5 ns each
-     - at least 1.65, 7.79 and 4.18 ns
+     - at least 1.64, 7.78 and 4.18 ns
    * - read noise, input-referred rms, an estimate (read_noise_estimate)
      - at most 1 mV
      - 235 to 404 uV
@@ -370,7 +372,10 @@ Plots
 The plots are made by doc/make_plots.py (``make plots``) from the runs named in doc/plots/sources.txt.
 There, build/signoff/daylong is the clean-clone CI run of commit 2e84a48, and the read_waveforms,
 sweep_bounce and model_records runs and the drawn GDS were made on commit a3131d6, whose circuits are
-those of 2e84a48. The sense amplifier is extracted in every run.
+those of 2e84a48. The sense amplifier is extracted in every run. The tables above come from the later
+CI run of fca7c69, whose benches differ from those of 2e84a48 in step control and in the package's
+pad capacitance only (design notes, CI time); of the plotted figures, only the model's errors moved
+(3.94 to 5.60% in the plot, 3.53 to 5.56% in the table).
 
 .. figure:: plots/read_ss_cold.png
 

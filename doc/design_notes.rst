@@ -473,6 +473,10 @@ safe for setup and a few tens of ps optimistic for hold, against a hold slack of
 paths. The fast run at 0 C and 1.37 V first gave a strobe margin of 1.48 ns, below the 1.5 ns of the
 project's row read_margin_strobe, which is judged at the bounce's low edge only. With the resized
 sense amplifier (its decision is faster) the same run gives 1.54 ns.
+When read_margin moved to trapezoidal steps at reltol 1e-3 (CI time), the slowest delay became
+11.822 ns (CI run of fca7c69) and the fastest 4.601 ns (signoff sim at ff_hot, 0 C and vdd 1.42 V on
+commit 0cb4ed0); the constraints keep the larger maximum and the smaller minimum of the two step
+controls, 11.822 and 4.589 ns.
 
 Read-noise estimate
 -------------------
@@ -510,6 +514,10 @@ in the model bench's column read, and both runs complete (retention at ff_hot re
 20 and 100 us; the faulted model bench at ff_hot gives an error of at least 91%). In read_noise the
 1 MH chokes that hold the latch's drains are set to 1 H for the transient and back to 1 MH for the
 noise analyses; a 1 H choke throughout also ran, but it shorts the drains below about 1 MHz.
+The pad capacitance was at first added only to the two benches that stalled, although every column
+and macro bench shares the same package; it now sits in benches/package.inc, which all of them
+include, and read_access at ff_hot and 70 C later stalled on the same node at reltol 1e-3 without it
+(CI time).
 
 CI time
 -------
@@ -526,6 +534,46 @@ minutes, each run alone beside two others), so it was not kept. The clean-clone 
 macro_bounce run (37.9 minutes on 8 busy cores, 28.5 alone) bounds the time, and 6.6 for the planted
 faults, where signoff ran the faulted model bench two corners at a time. The 40 minutes aimed at are
 missed. The remaining levers are a cheaper whole-macro run under bounce and a faster model bench.
+
+The third attempt began with profiles. A 200 ns slice of macro_bounce at ss_cold, alone on the
+machine, took 170 s: 11,248 Newton iterations over 2,983 accepted and 1,217 rejected time points,
+87% of the time in loading the devices (about 12 ms an iteration for the bench's 2,515 MOS, of which
+the 16 extracted sense amplifiers hold 66 each). The accepted points bunch into the nanosecond after
+each clock edge, about 20 ps apart, where the digital cells switch. The same slice took 121 s with
+the bounce source held at its low level, 233 s with gear, 190 s with steps capped at 0.25 ns, and
+the same 11,248 iterations with 40 in place of 10 allowed per time point, so the rejections are not
+Newton failures. Reltol 2e-3 took 141 s, but at that tolerance whole runs stopped on 'time reversal'
+in the co-simulation (ff_hot at 1.07 us, fs_hot and ss_cold at 1.40 us), as the looser tolerances of
+macro_typical had before: macro_bounce stays at reltol 1e-3, and its run is the floor of CI time.
+The other benches were cut instead:
+
+- sa_offset runs its bisection in one ngspice process a sample (pipe mode): the circuit is loaded
+  once and each step sets the stacked source vdv and runs the deck's control lines again. Four
+  samples at tt gave the same offsets as the separate runs of the CI run of c773521, in 5.6 s a
+  sample against 8.6 s. The model bench's own offset bisection uses the same session.
+- The model bench runs its corner's simulations side by side in three processes, the column read
+  starting as soon as cell_low gives the written level: 35 to 43 s a corner against 117 to 120 s,
+  which matters most in the planted fault fault_rbl_wire, which signoff runs two corners at a time.
+- read_access, read_margin and the model's column read step trapezoidally at reltol 1e-3, with the
+  package's pad capacitance: against the CI run of c773521 (gear, 1e-4, no pad capacitance) their
+  figures moved by at most 0.03 ns (read_margin's re-arm margin at ff_hot, 0 C, of 12.8 ns) and
+  0.07 mV (VREF dip), at every corner and both temperatures, in about half the CPU time. Gear at
+  reltol 1e-3 stalled on vdd_mid at ff_hot, in read_access at 70 C without the pad capacitance and
+  in read_margin at 0 C with it, so gear stays for the benches that keep 1e-4. kickback stays at
+  gear and 1e-4: with gear at 1e-3 its figure moved by up to 3.3% (3.01 to 2.91 mV at ss_cold).
+- retention steps through its holds at up to 100 ns instead of 20 ns, with trapezoidal steps and
+  1e-4: the same figures within 0.003 mV at every corner, in 107 to 118 s against 221 to 242 s.
+  Reltol 1e-3 there stalled at tt.
+
+The clean-clone CI run of commit fca7c69 then took 37.6 minutes on 8 cores (rc 0, SIGNOFF PASS for
+both configurations): 35.0 minutes for the rows of signoff/daylong.toml, which the macro_bounce run
+at ff_hot (35.0 minutes) bounds, 1.9 minutes for the planted faults, and 0.7 for the rest. The
+summed run times fell from 298 to 243 minutes (README, CPU time). Its figures match those of the
+run of 2e84a48 except where the step control changed: access 1.36 to 3.94 ns, kickback 2.04 to
+5.37 mV (the package's pad capacitance; kickback's own tolerance is unchanged), the read margins
+1.64, 7.78 and 4.18 ns at their worst, and the model's agreement 3.53 to 5.56%. The margin to the
+40 minutes is the 2.4 minutes left over by the one macro_bounce run at ff_hot; a slower machine
+would take that first.
 
 Runs outside CI after the resize
 --------------------------------

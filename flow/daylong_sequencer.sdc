@@ -35,9 +35,11 @@ set_false_path -from [get_ports rst_n]
 # and sampled at the next rising edge of clk (dout, and wdata of a refresh write-back).
 # Delays from rd at its pin to sdata at the sequencer's input cell, supply at the
 # bounce's low edge, from the bench read_margin.
-# slowest: ss_cold at 70 C, vdd 1.08 V less 0.05 V, stored zero
-set_input_delay -clock read_strobe -max 11.811 [get_ports {sdata[*]}]
-# fastest: ff_hot at 0 C, vdd 1.42 V less 0.05 V, stored one
+# slowest: ss_cold at 70 C, vdd 1.08 V less 0.05 V, stored zero (11.822 ns with the bench's
+# trapezoidal steps at reltol 1e-3, 11.811 ns with gear at 1e-4; the larger is kept)
+set_input_delay -clock read_strobe -max 11.822 [get_ports {sdata[*]}]
+# fastest: ff_hot at 0 C, vdd 1.42 V less 0.05 V, stored one (4.589 ns with gear at 1e-4,
+# 4.601 ns with trapezoidal steps at 1e-3; the smaller is kept)
 set_input_delay -clock read_strobe -min 4.589 [get_ports {sdata[*]}]
 
 # word enables to the rwl gates of the macro

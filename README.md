@@ -94,7 +94,7 @@ and the column's transistor read of the same corner, and prints both access time
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 2e84a48, which
+The figures below come from one run of `bash .ci/run` on a clean clone of commit fca7c69, which
 ran `signoff run` on signoff/daylong.toml at all five locked corners and then on
 signoff/sense_amp.toml. Both ended SIGNOFF PASS, with every row met and every planted fault caught.
 The sense amplifier is extracted from its drawn layout in every bench; every other block (gain
@@ -106,15 +106,15 @@ the real-number model with the parameters of that run's block simulations at eac
 |---|---|---|---|---|
 | typical_bit_errors, macro_typical (whole macro, co-simulated sequencer, no bounce) | 0 bits | 0 of 576 | tt | extracted sense amplifier |
 | bounce_bit_errors, macro_bounce (100 mV p-p bounce through 1 ohm and 1 nH) | 0 bits | 0 of 576 at every corner | all | extracted sense amplifier |
-| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.37 to 3.94 ns | ss_cold, 70 C | extracted sense amplifier |
+| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.36 to 3.94 ns | ss_cold, 70 C | extracted sense amplifier |
 | offset_sigma, sa_offset (bisection, 30 seeds a corner) | at most 5 mV | 3.03 to 3.73 mV | fs_hot | extracted sense amplifier |
 | offset_sigma_stretch | at most 2.5 mV | missed at every corner (stretch) | | extracted sense amplifier |
-| kickback, kickback (active against idle sense amplifier) | at most 10 mV | 2.03 to 5.37 mV | ff_hot | extracted sense amplifier |
+| kickback, kickback (active against idle sense amplifier) | at most 10 mV | 2.04 to 5.37 mV | ff_hot | extracted sense amplifier |
 | retention_20us, retention (one column, clock stopped) | 0 reads | 0 | all | extracted sense amplifier |
 | retention_100us_stretch | 0 reads | 0, met (stretch) | all | extracted sense amplifier |
 | read_energy, read_energy (16-bit read of 16'hAAAA) | at most 10 pJ | 9.52 pJ | tt | extracted sense amplifier |
 | preamp_stability (hysteresis of slow sweeps up and down) | at most 1 mV | below 3e-5 mV | all | extracted sense amplifier |
-| model_access_agreement, model (model against the column's transistor read) | at most 20% | 3.94 to 5.60% | ss_cold | model and extracted sense amplifier |
+| model_access_agreement, model (model against the column's transistor read) | at most 20% | 3.53 to 5.56% | ss_cold | model and extracted sense amplifier |
 | sequencer_bench_failures, refresh_interval, seq_bench | 0 failures, at most 10 us | 0, 7.68 us | | sequencer RTL and the model |
 | sequencer_reset_unknowns, seq_reset | 0 outputs | 0 | | sequencer RTL |
 | sequencer_route_violations and the four slack rows, seq_flow | 0, at least 0 ns | 0 violations; setup 0.96 and hold 0.36 ns slow, setup 1.51 and hold 0.094 ns fast | | routed sequencer, OpenSTA |
@@ -130,9 +130,9 @@ signoff/sense_amp.toml hold:
 | preamplifier gain at vdd - 0.05 V (2 to 3) | sa_decision | 2.02 (fs_hot) to 2.92 (ss_cold) |
 | latch decision, 20 mV input (at most 1.5 ns) | sa_decision | 0.67 to 1.45 ns (ss_cold) |
 | precharge time constant on 110 fF (at most 0.3 ns) | sa_decision | 0.13 to 0.21 ns |
-| SDATA settled before SAE falls (at least 1.5 ns) | read_margin | 1.65 (ff_hot, 0 C) to 3.03 ns |
-| SDATA before the sampling edge less setup (at least 1.5 ns) | read_margin | 7.79 (ss_cold, 70 C) to 14.47 ns |
-| timer re-armed before the next RD (at least 1.5 ns) | read_margin | 4.18 (ss_cold, 70 C) to 12.81 ns |
+| SDATA settled before SAE falls (at least 1.5 ns) | read_margin | 1.64 (ff_hot, 0 C) to 3.01 ns |
+| SDATA before the sampling edge less setup (at least 1.5 ns) | read_margin | 7.78 (ss_cold, 70 C) to 14.45 ns |
+| timer re-armed before the next RD (at least 1.5 ns) | read_margin | 4.18 (ss_cold, 70 C) to 12.78 ns |
 | SAE pulses for two reads (exactly 2) | read_timer | 2 at every corner |
 | PAE falls after PRE_N (at least 0) | read_timer | 0.18 to 0.23 ns |
 | check strobes of the co-simulated stimulus (exactly 36) | cosim_smoke | 36 |
@@ -152,25 +152,26 @@ the design notes give their figures and say on which design each ran.
 ### CPU time
 
 Wall time of each single-threaded ngspice or command run of that CI run (from its run folders' file
-times, on 8 busy cores), summed per bench. The run took 45.9 minutes of wall time: 38.5 minutes for
-the rows of signoff/daylong.toml, 6.6 minutes for its three planted faults, and the build, the unit
-tests and signoff/sense_amp.toml in the rest. That is over the 40 minutes aimed at; the design notes
-give what was cut and what bounds it.
+times, on 8 busy cores), summed per bench; a model run holds up to three simulations at once, so its
+CPU time is up to three times its wall time. The run took 37.6 minutes of wall time on 8 cores: 35.0
+minutes for the rows of signoff/daylong.toml, bounded by the macro_bounce run at ff_hot, 1.9 minutes
+for its three planted faults, and the build, the unit tests and signoff/sense_amp.toml in the rest.
+The design notes (CI time) give what was cut to get there from 45.9 minutes.
 
-| bench | runs | CPU minutes | longest run, minutes |
+| bench | runs | minutes | longest run, minutes |
 |---|---|---|---|
-| macro_bounce | 5 | 173.1 | 37.9 |
-| macro_typical | 1 | 22.2 | 22.2 |
-| sa_offset | 150 | 21.6 | 0.2 |
-| retention | 5 | 21.2 | 4.4 |
-| read_margin | 10 | 18.5 | 1.9 |
-| read_access | 10 | 17.4 | 1.9 |
-| model | 5 | 10.9 | 2.2 |
-| kickback | 5 | 7.6 | 1.7 |
-| read_energy | 1 | 2.6 | 2.6 |
-| seq_flow | 1 | 2.2 | 2.2 |
-| cosim_smoke | 1 | 1.8 | 1.8 |
-| sa_decision, read_timer, read_noise, seq_bench, gc_cell_leakage, write_driver_edges, wwl_driver_edges, preamp_stability, seq_reset | 37 | 3.1 | 0.3 |
+| macro_bounce | 5 | 160.3 | 35.0 |
+| macro_typical | 1 | 20.9 | 20.9 |
+| sa_offset | 150 | 13.9 | 0.1 |
+| retention | 5 | 9.5 | 2.0 |
+| read_access | 10 | 8.4 | 0.9 |
+| read_margin | 10 | 8.3 | 0.9 |
+| kickback | 5 | 7.8 | 1.7 |
+| model | 5 | 4.0 | 0.9 |
+| read_energy | 1 | 2.9 | 2.9 |
+| seq_flow | 1 | 2.1 | 2.1 |
+| cosim_smoke | 1 | 1.7 | 1.7 |
+| sa_decision, read_timer, read_noise, seq_bench, gc_cell_leakage, write_driver_edges, wwl_driver_edges, preamp_stability, seq_reset | 37 | 3.2 | 0.3 |
 
 ## Using it
 
