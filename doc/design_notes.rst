@@ -353,7 +353,7 @@ bcs, ff with wcs, signoff/crossings/passives.toml). sa_decision, wwl_driver_edge
 write_driver_edges lower the supply by 50 mV themselves, so they ran at vdd + 0.05 V to give the
 devices the crossing's supply, and once more at the crossing's vdd (50 mV lower at the devices).
 The sense amplifier is extracted and the other blocks are schematics. Results of the last run, with
-the drawn sense amplifier as it is now:
+the resized sense amplifier extracted (commit 0cb4ed0):
 
 .. list-table::
    :header-rows: 1
@@ -384,23 +384,26 @@ the drawn sense amplifier as it is now:
      - 0.23 / 0.18 ns
    * - preamp_stability (at most 1 mV)
      - 8e-9 mV
-     - 4e-8 mV
-     - 8e-9 / 2e-5 mV
+     - 5e-8 mV
+     - 5e-9 / 2e-5 mV
    * - preamp_gain_low and _high (2 to 3)
-     - **3.23** (4.13 at 0.98 V)
-     - 2.20 (2.20 at 1.03 V)
-     - **3.23** / 2.30
+     - 2.91 (**3.21** at 0.98 V)
+     - 2.28 (2.25 at 1.03 V)
+     - 2.92 / 2.38
    * - decision_time (at most 1.5 ns)
-     - **1.68 ns** (1.99 at 0.98 V)
-     - 1.04 ns (1.13 at 1.03 V)
-     - **1.68** / 0.80 ns
+     - 1.45 ns (**1.69** at 0.98 V)
+     - 0.88 ns (0.96 at 1.03 V)
+     - 1.45 / 0.67 ns
    * - precharge_tau (at most 0.3 ns)
-     - 0.20 ns
-     - 0.13 ns
-     - 0.20 / 0.12 ns
+     - 0.21 ns
+     - 0.14 ns
+     - 0.21 / 0.13 ns
 
-The crossing at ss, 0 C and 1.03 V is the same case as ss_cold at the bounce's low edge, so its two
-misses are the ones open in signoff/pending. An earlier crossing run, with the latch pair's edge
+Every row is met at the crossings' own supplies. The two misses, the preamplifier's gain and the
+latch's decision with 0.98 V at the devices, lie 50 mV below the bounce's low edge and outside the
+supply range; make crossings runs that case as well and so ends with status 1 on them. Before the
+sense amplifier was resized, the crossing at ss, 0 C and 1.03 V missed the same two rows (3.23 and
+1.68 ns), which were then open in signoff/pending. An earlier crossing run, with the latch pair's edge
 dummies both on DP, could not time the latch at ff at all; that drawing was replaced. At ss, 0 C
 and 1.03 V the read timer bench first started with its BUSY latch at its balance point (PAE at
 0.77 V at the operating point), so its first read was not timed; the bench now starts the latch idle.
@@ -585,7 +588,12 @@ sample less setup; make model-records gave the same records as before (no error 
 or the 1 ms of refresh, lowest one 0.972 and 1.233 V). Of the crossings, only sa_decision was run
 again: at ss with bcs passives it gives a gain of 2.92 and a decision of 1.45 ns, at ff, 70 C and
 1.08 V a gain of 2.28 and 0.88 ns, and at ss, 0 C and 0.98 V, below the supply range, 3.21 and
-1.69 ns. make hold-bounce and the other blocks' crossings were not run again.
+1.69 ns. On commit 0cb4ed0 (resized sense amplifier, the benches' present step control) make
+crossings ran again for every block (the table under Crossings) and make hold-bounce ran again: at
+ff_hot the held one fell 47.2 mV, from 1.241 to 1.193 V, in the refresh interval; the one written at
+ss_cold reached 1.012 V and at fs_hot 1.009 V; a one at 0.962 V was read right with each bounce edge
+at the release and at SAE, all eight reads at each corner, with SDATA at least 9.01 ns (ss_cold) and
+10.34 ns (fs_hot) before the sample.
 
 Flow and offset plumbing
 ------------------------
