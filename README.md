@@ -186,7 +186,7 @@ and the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk).
 
 | command | what it does |
 |---|---|
-| `make macro` | builds the netlists, the layout and the sequencer image, then runs the column's read access and the whole macro at tt (bit errors, bits read), saying what it runs before each and printing each result as it comes; 26 minutes of wall time on a clean clone of commit 32eae0f with an empty HOME, while other simulations shared the machine |
+| `make macro` | builds the netlists, the layout and the sequencer image, then runs the column's read access and the whole macro at tt (bit errors, bits read), saying what it runs before each and printing each result as it comes; 22.4 minutes of wall time on a clean clone of commit 0cb4ed0 with an empty HOME, while other simulations shared the machine for part of it |
 | `bash .ci/run` | installs what the tests use, then runs the test command, `make test` |
 | `make test` | builds, runs the unit tests of the measurement code and the stimulus, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the sense amplifier in Magic from layout/sense_amp.py into build/layout |
