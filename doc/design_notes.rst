@@ -578,6 +578,17 @@ run of 2e84a48 except where the step control changed: access 1.36 to 3.94 ns, ki
 40 minutes is the 2.4 minutes left over by the one macro_bounce run at ff_hot; a slower machine
 would take that first.
 
+It did: the next clean-clone CI run, of commit c5002ef (the same benches; the commits between change
+documents, the read loop's constraint and nothing that a row simulates), took 42.9 minutes (rc 0,
+SIGNOFF PASS for both configurations): 40.2 minutes for the rows, again bounded by macro_bounce at
+ff_hot (40.2 minutes against 35.0), and 1.9 minutes for the faults. Every macro_bounce run was about
+15% slower than in the run before (ss_cold 35.4 against 30.2 minutes), and the summed run times rose
+from 243 to 281 minutes with no other process on the machine, so the machine itself ran slower. A
+perf profile of 120 ns of macro_bounce puts 55% of the time in the PSP model's own code and another
+11% in the math library's pow, log and exp, which that code calls: the run is bound by evaluating
+the 2,515 transistors, not by the solver or the co-simulation. The 40 minutes are therefore met on
+one run and missed on the next; ci_time stays in signoff/pending.
+
 Runs outside CI after the resize
 --------------------------------
 The sweep-bounce, hold-bounce and crossings figures above were taken before the sense amplifier's
