@@ -584,10 +584,10 @@ SIGNOFF PASS for both configurations): 40.2 minutes for the rows, again bounded 
 ff_hot (40.2 minutes against 35.0), and 1.9 minutes for the faults. Every macro_bounce run was about
 15% slower than in the run before (ss_cold 35.4 against 30.2 minutes), and the summed run times rose
 from 243 to 281 minutes with no other process on the machine, so the machine itself ran slower. A
-perf profile of 120 ns of macro_bounce puts 55% of the time in the PSP model's own code and another
-11% in the math library's pow, log and exp, which that code calls: the run is bound by evaluating
-the 2,515 transistors, not by the solver or the co-simulation. The 40 minutes are therefore met on
-one run and missed on the next; ci_time stays in signoff/pending.
+perf profile of 120 ns of macro_bounce at ss_cold puts 55% of the time in the PSP model's code and
+11% in the math library (pow, log, exp), against 28% in ngspice itself (solver, co-simulation and
+the rest together): the run is bound mostly by evaluating the 2,515 transistors. The 40 minutes are
+therefore met on one run and missed on the next; ci_time stays in signoff/pending.
 
 Runs outside CI after the resize
 --------------------------------
