@@ -586,8 +586,10 @@ ff_hot (40.2 minutes against 35.0), and 1.9 minutes for the faults. Every macro_
 from 243 to 281 minutes with no other process on the machine, so the machine itself ran slower. A
 perf profile of 120 ns of macro_bounce at ss_cold puts 55% of the time in the PSP model's code and
 11% in the math library (pow, log, exp), against 28% in ngspice itself (solver, co-simulation and
-the rest together): the run is bound mostly by evaluating the 2,515 transistors. The 40 minutes are
-therefore met on one run and missed on the next; ci_time stays in signoff/pending.
+the rest together): the run is bound mostly by evaluating the 2,515 transistors. A third clean-clone
+run, of commit 9fb2a66 (documents only after c5002ef), took 40.1 minutes (rc 0, SIGNOFF PASS for both
+configurations; 37.3 minutes for the rows, 2.0 for the faults). The 40 minutes are therefore met on
+one run of three; ci_time stays in signoff/pending.
 
 Runs outside CI after the resize
 --------------------------------

@@ -157,8 +157,9 @@ CPU time is up to three times its wall time. The run took 37.6 minutes of wall t
 minutes for the rows of signoff/daylong.toml, bounded by the macro_bounce run at ff_hot, 1.9 minutes
 for its three planted faults, and the build, the unit tests and signoff/sense_amp.toml in the rest.
 The design notes (CI time) give what was cut to get there from 45.9 minutes. The next clean-clone CI
-run, of commit c5002ef with the same benches, took 42.9 minutes, every run about 15% slower, so the
-40 minutes aimed at are not reliably met (signoff/pending).
+run, of commit c5002ef with the same benches, took 42.9 minutes, every run about 15% slower, and a
+third, of commit 9fb2a66, 40.1 minutes, so the 40 minutes aimed at are not reliably met
+(signoff/pending).
 
 | bench | runs | minutes | longest run, minutes |
 |---|---|---|---|
