@@ -29,11 +29,7 @@ xseq_in sdata_seq sdata vdd_pin 0 sg13g2_buf_1
 
 .ic v(xrig.xcol.xcell0.sn)=@SN_ONE@ v(xrig.xcol.xcell1.sn)=@SN_ZERO@
 .save v(sdata) v(vdd_pin) v(rwl0) v(rwl1)
-* trapezoidal steps and reltol 1e-3 in place of the project's gear and 1e-4: against the clean-clone
-* CI run of commit c773521, they moved read_access's and read_margin's figures by at most 0.03 ns
-* and 0.07 mV at every corner and both temperatures, in about half the CPU time; gear with reltol
-* 1e-3 stalled on vdd_mid at ff_hot (design notes, CI time)
-.option reltol=1e-3 method=trap
+.include benches/column_steps.inc
 .tran 50p 65n
 
 .control

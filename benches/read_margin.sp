@@ -30,11 +30,7 @@ xrig wwlen0 wwlen1 rwlen0 rwlen1 wdata rd vref sdata vdd_pin vddh_pin 0
 xseq_in sdata_seq sdata vdd_pin 0 sg13g2_buf_1
 
 .save v(rd) v(pre_n) v(rwl0) v(rwl1) v(sae) v(sdata_seq) v(vdd_pin) v(xrig.xtimer.rdd) v(xrig.xtimer.reset_n)
-* trapezoidal steps and reltol 1e-3 in place of the project's gear and 1e-4: against the clean-clone
-* CI run of commit c773521, they moved read_access's and read_margin's figures by at most 0.03 ns
-* and 0.07 mV at every corner and both temperatures, in about half the CPU time; gear with reltol
-* 1e-3 stalled on vdd_mid at ff_hot (design notes, CI time)
-.option reltol=1e-3 method=trap
+.include benches/column_steps.inc
 .tran 50p 106n
 
 .control

@@ -538,8 +538,9 @@ macro_bounce run (37.9 minutes on 8 busy cores, 28.5 alone) bounds the time, and
 faults, where signoff ran the faulted model bench two corners at a time. The 40 minutes aimed at are
 missed. The remaining levers are a cheaper whole-macro run under bounce and a faster model bench.
 
-The third attempt began with profiles. A 200 ns slice of macro_bounce at ss_cold, alone on the
-machine, took 170 s: 11,248 Newton iterations over 2,983 accepted and 1,217 rejected time points,
+The third attempt began with profiles, each of a deck that the clean-clone CI run of c773521 wrote
+(extracted sense amplifier, the other blocks from their schematics). A 200 ns slice of macro_bounce
+at ss_cold, alone on the machine, took 170 s: 11,248 Newton iterations over 2,983 accepted and 1,217 rejected time points,
 87% of the time in loading the devices (about 12 ms an iteration for the bench's 2,515 MOS, of which
 the 16 extracted sense amplifiers hold 66 each). The accepted points bunch into the nanosecond after
 each clock edge, about 20 ps apart, where the digital cells switch. The same slice took 121 s with
@@ -552,20 +553,25 @@ The other benches were cut instead:
 
 - sa_offset runs its bisection in one ngspice process a sample (pipe mode): the circuit is loaded
   once and each step sets the stacked source vdv and runs the deck's control lines again. Four
-  samples at tt gave the same offsets as the separate runs of the CI run of c773521, in 5.6 s a
-  sample against 8.6 s. The model bench's own offset bisection uses the same session.
+  samples at tt (signoff sim on the tree committed as bfd7669, extracted sense amplifier) gave the
+  same offsets as the separate runs of the CI run of c773521, in 5.6 s a sample against 8.6 s. The model bench's own offset bisection uses the same session.
 - The model bench runs its corner's simulations side by side in three processes, the column read
-  starting as soon as cell_low gives the written level: 35 to 43 s a corner against 117 to 120 s,
+  starting as soon as cell_low gives the written level: 35 to 43 s a corner (signoff sim of all five
+  corners on the tree committed as fca7c69, model and schematic cells with the extracted sense
+  amplifier) against 117 to 120 s,
   which matters most in the planted fault fault_rbl_wire, which signoff runs two corners at a time.
-- read_access, read_margin and the model's column read step trapezoidally at reltol 1e-3, with the
-  package's pad capacitance: against the CI run of c773521 (gear, 1e-4, no pad capacitance) their
+- read_access, read_margin and the model's column read step trapezoidally at reltol 1e-3
+  (benches/column_steps.inc), with the
+  package's pad capacitance: in signoff sim on the tree committed as fca7c69 (extracted sense
+  amplifier), against the CI run of c773521 (gear, 1e-4, no pad capacitance), their
   figures moved by at most 0.03 ns (read_margin's re-arm margin at ff_hot, 0 C, of 12.8 ns) and
   0.07 mV (VREF dip), at every corner and both temperatures, in about half the CPU time. Gear at
   reltol 1e-3 stalled on vdd_mid at ff_hot, in read_access at 70 C without the pad capacitance and
   in read_margin at 0 C with it, so gear stays for the benches that keep 1e-4. kickback stays at
   gear and 1e-4: with gear at 1e-3 its figure moved by up to 3.3% (3.01 to 2.91 mV at ss_cold).
 - retention steps through its holds at up to 100 ns instead of 20 ns, with trapezoidal steps and
-  1e-4: the same figures within 0.003 mV at every corner, in 107 to 118 s against 221 to 242 s.
+  1e-4: the same figures within 0.003 mV at every corner (signoff sim on the tree committed as
+  fca7c69, extracted sense amplifier), in 107 to 118 s against 221 to 242 s.
   Reltol 1e-3 there stalled at tt.
 
 The clean-clone CI run of commit fca7c69 then took 37.6 minutes on 8 cores (rc 0, SIGNOFF PASS for
@@ -604,12 +610,16 @@ again: at ss with bcs passives it gives a gain of 2.92 and a decision of 1.45 ns
 1.69 ns. On commit 0cb4ed0 (resized sense amplifier, the benches' present step control) make
 crossings ran again for every block (the table under Crossings) and make hold-bounce ran again: at
 ff_hot the held one fell 47.2 mV, from 1.241 to 1.193 V, in the refresh interval; the one written at
-ss_cold reached 1.012 V and at fs_hot 1.009 V; a one at 0.962 V was read right with each bounce edge
+ss_cold reached 1.012 V and at fs_hot 1.009 V (transistors, extracted sense amplifier); a one at
+0.962 V was read right with each bounce edge
 at the release and at SAE, all eight reads at each corner, with SDATA at least 9.01 ns (ss_cold) and
 10.34 ns (fs_hot) before the sample.
 
 Flow and offset plumbing
 ------------------------
+- The offset session first kept its log as a whole transcript rewritten after each good step, so a
+  step that failed or timed out left its own output out of the log, which is where its error shows.
+  Each step's output is now appended as the step ends, whatever the way it ends.
 - The first seq_flow printed its figures as ``seq_flow.route_violations = 0``, which signoff does not
   read from a command, so every flow row stood unmeasured. The script prints bare names.
 - One 10-sample offset run of the resized sense amplifier gave no value in any sample, because

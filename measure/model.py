@@ -13,9 +13,9 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from measure import figures, icarus
-from measure.offset import (NgspiceSession, SearchError, SessionDecider, SimulationError, bisect_offset, required,
-                            run_ngspice, write_spiceinit)
+from measure import icarus
+from measure.offset import (NgspiceSession, SearchError, SessionDecider, SimulationError, bisect_offset,
+                            read_level as read_figure, required, run_ngspice, write_spiceinit)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -30,13 +30,6 @@ REFERENCE_BELOW_SUPPLY_V = 0.3
 
 # the floorplan's bitline wire: 16 cells at about 4 um pitch, 64 um of Metal2 at about 0.1 fF/um
 BITLINE_WIRE_FF = 6.4
-
-
-def read_figure(output, name):
-    try:
-        return figures.read_figure(output, name)
-    except figures.FigureError as error:
-        raise SimulationError(f"the output {error}") from None
 
 
 def compose_deck(text, includes, replacements=()):
@@ -199,15 +192,19 @@ def column_read(corner, one_written_v):
 def corner_runs(corner, fields, offset_steps, workers, with_column=True, session_factory=NgspiceSession):
     """Every simulation of one corner, independent ones side by side in up to `workers` processes.
 
-    The column's transistor read needs the written level of a one from cell_low and is the longest
-    run, so it starts as soon as cell_low has finished. Returns the block outputs by name, the
-    offset and the column's output (None without the column).
+    The column's transistor read needs the written level of a one from cell_low (the first block
+    run) and is the longest run, so the pool is first filled with block runs only, and the column
+    takes the first worker that comes free after cell_low has finished. Returns the block outputs by
+    name, the offset and the column's output (None without the column).
     """
+    if workers < 1:
+        raise ValueError(f"at least one worker is needed, not {workers}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = {name: pool.submit(corner.run, name, deck, replacements) for name, deck, replacements in BLOCK_RUNS[:3]}
+        first = BLOCK_RUNS[:workers]
+        runs = {name: pool.submit(corner.run, name, deck, replacements) for name, deck, replacements in first}
         one_written_v = read_figure(runs["cell_low"].result(), "one_written_v")
         column = pool.submit(column_read, corner, one_written_v) if with_column else None
-        for name, deck, replacements in BLOCK_RUNS[3:]:
+        for name, deck, replacements in BLOCK_RUNS[len(first):]:
             runs[name] = pool.submit(corner.run, name, deck, replacements)
         offset = pool.submit(nominal_offset_mv, corner, fields, offset_steps, session_factory)
         outputs = {name: run.result() for name, run in runs.items()}

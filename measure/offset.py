@@ -51,6 +51,7 @@ def bisect_offset(decide, low_mv=-40.0, high_mv=40.0, steps=12):
 
 
 def read_level(output, name):
+    """The value of the one line 'name = number' in the simulator output; anything else is a SimulationError."""
     try:
         return read_figure(output, name)
     except FigureError as error:
@@ -99,15 +100,15 @@ ERROR_LINE = re.compile(r"^\s*(?:Error\b.*|.*\bfailed!.*)$", re.MULTILINE)
 class NgspiceSession:
     """One interactive ngspice process (pipe mode) with the circuit loaded once.
 
-    step() sends control lines and returns what ngspice printed up to an end marker. The whole
-    transcript is kept in NAME.log in the working folder.
+    step() sends control lines and returns what ngspice printed up to an end marker. Everything it
+    printed, a failed or timed-out step's part too, is appended to NAME.log in the working folder.
     """
 
     def __init__(self, deck, workdir, timeout=120):
         self.workdir = pathlib.Path(workdir)
         self.log = self.workdir / (pathlib.Path(deck).stem + ".log")
         self.timeout = timeout
-        self.transcript = []
+        self.log.write_text("")
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.workdir, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.lines = queue.Queue()
@@ -126,23 +127,23 @@ class NgspiceSession:
             raise SimulationError(f"ngspice has stopped: {error}") from error
         output = []
         deadline = time.monotonic() + self.timeout
-        while True:
-            try:
-                line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
-            except queue.Empty:
-                self.process.kill()
-                self.process.wait()
-                raise SimulationError(f"an ngspice step timed out after {self.timeout} s") from None
-            if line is None:
-                self.close()
-                raise SimulationError(f"ngspice ended in a step with {self.process.returncode}")
-            if line.strip() == STEP_END:
-                break
-            output.append(line)
-        text = "".join(output)
-        self.transcript.append(text)
-        self.log.write_text("".join(self.transcript))
-        return text
+        try:
+            while True:
+                try:
+                    line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
+                except queue.Empty:
+                    self.process.kill()
+                    self.process.wait()
+                    raise SimulationError(f"an ngspice step timed out after {self.timeout} s") from None
+                if line is None:
+                    self.close()
+                    raise SimulationError(f"ngspice ended in a step with {self.process.returncode}")
+                if line.strip() == STEP_END:
+                    return "".join(output)
+                output.append(line)
+        finally:
+            with self.log.open("a") as log:
+                log.write("".join(output))
 
     def close(self):
         if self.process.poll() is None:

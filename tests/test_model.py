@@ -4,6 +4,7 @@ import pytest
 
 from measure.model import (BLOCK_RUNS, access_error_pct, compose_deck, corner_runs, droop_slope_v, model_parameter_lines,
                            read_figure, threshold_from_currents, transistor_access)
+from fake_ngspice import FakeSession
 from measure.offset import SimulationError
 
 
@@ -162,29 +163,13 @@ class FakeCorner:
         return f"one_written_v = {0.95 if name == 'cell_low' else 0.5}\nname = {name}\n"
 
 
-class ThresholdSession:
-    def __init__(self, threshold_mv):
-        self.threshold_mv = threshold_mv
-
-    def __call__(self, deck, workdir):
-        return self
-
-    def step(self, commands):
-        difference_mv = 1000 * float(commands.split("alter vdv dc =")[1].split()[0])
-        level = 1.2 if difference_mv < self.threshold_mv else 0.0
-        return f"sdata_level = {level}\nsupply_level = 1.2\n"
-
-    def close(self):
-        pass
-
-
 FIELDS = {"HEADER": "h.spice", "NETLIST": "n.spice", "STDCELLS": "s.spice"}
 
 
 @pytest.mark.parametrize("workers", [1, 3])
 def test_corner_runs_make_every_run_once(tmp_path, workers):
     corner = FakeCorner(tmp_path)
-    outputs, offset_mv, column = corner_runs(corner, FIELDS, 10, workers, session_factory=ThresholdSession(-3.0))
+    outputs, offset_mv, column = corner_runs(corner, FIELDS, 10, workers, session_factory=FakeSession(-3.0))
     names = [name for name, _, _ in BLOCK_RUNS]
     assert sorted(corner.started) == sorted(names + ["column_read"])
     assert {name: f"name = {name}" in text for name, text in outputs.items()} == dict.fromkeys(names, True)
@@ -198,11 +183,16 @@ def test_corner_runs_make_every_run_once(tmp_path, workers):
 
 def test_corner_runs_without_the_column(tmp_path):
     corner = FakeCorner(tmp_path)
-    _, _, column = corner_runs(corner, FIELDS, 4, 2, with_column=False, session_factory=ThresholdSession(1.0))
+    _, _, column = corner_runs(corner, FIELDS, 4, 2, with_column=False, session_factory=FakeSession(1.0))
     assert column is None and "column_read" not in corner.started
 
 
 @pytest.mark.parametrize("fail", ["cell_low", "bitline", "column_read"])
 def test_a_failed_run_fails_the_corner(tmp_path, fail):
     with pytest.raises(SimulationError, match=fail):
-        corner_runs(FakeCorner(tmp_path, fail), FIELDS, 4, 3, session_factory=ThresholdSession(1.0))
+        corner_runs(FakeCorner(tmp_path, fail), FIELDS, 4, 3, session_factory=FakeSession(1.0))
+
+
+def test_corner_runs_need_a_worker(tmp_path):
+    with pytest.raises(ValueError):
+        corner_runs(FakeCorner(tmp_path), FIELDS, 4, 0, session_factory=FakeSession(1.0))

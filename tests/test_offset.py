@@ -2,6 +2,7 @@ import pathlib
 
 import pytest
 
+from fake_ngspice import FakeSession
 from measure import offset
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -67,32 +68,6 @@ def test_bad_output_fails(case):
 def test_missing_or_repeated_lines_fail(text):
     with pytest.raises(offset.SimulationError):
         offset.classify(text)
-
-
-class FakeSession:
-    """Stands in for ngspice: answers each step with a one below the threshold and a zero above it."""
-
-    def __init__(self, threshold_mv, answer=None):
-        self.threshold_mv = threshold_mv
-        self.answer = answer
-        self.commands = []
-        self.closed = False
-        self.deck = None
-
-    def __call__(self, deck, workdir):
-        self.deck = pathlib.Path(deck)
-        return self
-
-    def step(self, commands):
-        self.commands.append(commands)
-        if self.answer is not None:
-            return self.answer
-        difference_v = float(commands.split("alter vdv dc =")[1].split()[0])
-        name = "offset_one.log" if difference_v * 1000 < self.threshold_mv else "offset_zero.log"
-        return (CASES / name).read_text()
-
-    def close(self):
-        self.closed = True
 
 
 @pytest.fixture
@@ -197,6 +172,8 @@ def test_ngspice_session_reports_a_failed_command(tmp_path):
             decider(10.0)
     finally:
         decider.close()
+    # the failed step's own output stays in the session's log
+    assert "nosuch" in (tmp_path / "offset_session.log").read_text()
 
 
 def test_ngspice_session_that_ends_fails(tmp_path):
