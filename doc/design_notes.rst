@@ -594,8 +594,11 @@ perf profile of 120 ns of macro_bounce at ss_cold puts 55% of the time in the PS
 11% in the math library (pow, log, exp), against 28% in ngspice itself (solver, co-simulation and
 the rest together): the run is bound mostly by evaluating the 2,515 transistors. A third clean-clone
 run, of commit 9fb2a66 (documents only after c5002ef), took 40.1 minutes (rc 0, SIGNOFF PASS for both
-configurations; 37.3 minutes for the rows, 2.0 for the faults). The 40 minutes are therefore met on
-one run of three; ci_time stays in signoff/pending.
+configurations; 37.3 minutes for the rows, 2.0 for the faults), and a fourth, of commit 12239d7
+(review mends: the column decks' step control moved into benches/column_steps.inc, the same
+simulations), 39.0 minutes (36.2 for the rows, 2.1 for the faults), with every row's figure equal to
+that of the run of fca7c69. The 40 minutes are therefore met on two runs of four; ci_time stays in
+signoff/pending.
 
 Runs outside CI after the resize
 --------------------------------

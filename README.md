@@ -158,8 +158,8 @@ minutes for the rows of signoff/daylong.toml, bounded by the macro_bounce run at
 for its three planted faults, and the build, the unit tests and signoff/sense_amp.toml in the rest.
 The design notes (CI time) give what was cut to get there from 45.9 minutes. The next clean-clone CI
 run, of commit c5002ef with the same benches, took 42.9 minutes, every run about 15% slower, and a
-third, of commit 9fb2a66, 40.1 minutes, so the 40 minutes aimed at are not reliably met
-(signoff/pending).
+third, of commit 9fb2a66, 40.1 minutes, and a fourth, of commit 12239d7, 39.0 minutes, so the 40
+minutes aimed at are not reliably met (signoff/pending).
 
 | bench | runs | minutes | longest run, minutes |
 |---|---|---|---|
