@@ -38,8 +38,8 @@ xbsae sae saein vdd 0 sg13g2_buf_4
 xdut rbl vref pre_n pae sae sdata vdd vdd 0 sense_amp
 xload sdataout sdata vdd 0 sg13g2_buf_1
 
-* sdata starts low; a decision near the threshold takes up to about 2 ns, so it is read 4 ns after the strobe
-.ic v(sdata)=0
+* sdata starts at 0 or {vdd}; a decision near the threshold takes up to about 2 ns, so it is read 4 ns after the strobe
+.ic v(sdata)=@SDATA_START@
 .save v(sdata) v(vdd)
 * 20 ps steps gave the same offsets within 0.04 mV as 10 ps on three seeds, in three quarters of the time
 .tran 20p 9.3n

@@ -4,9 +4,14 @@ The difference is RBL - VREF. SDATA is high below the offset and low above it,
 so a decider returns True for a one. A decider that is high above the offset
 instead is rejected, because the sense amplifier's polarity is fixed and a
 reversed flip means crossed inputs.
+
+The output latch holds SDATA from one strobe to the next, so every step of a
+bisection starts it at the same level. The systematic offset is bisected once
+from each level, and the one farther from zero is kept with its sign.
 """
 
 import argparse
+import math
 import os
 import pathlib
 import queue
@@ -48,6 +53,16 @@ def bisect_offset(decide, low_mv=-40.0, high_mv=40.0, steps=12):
         else:
             high_mv = middle
     return (low_mv + high_mv) / 2
+
+
+def larger_magnitude(offsets_mv):
+    """The offset farthest from zero, with its sign; a tie keeps the first."""
+    if len(offsets_mv) < 2:
+        raise SearchError(f"two offsets or more are needed, not {len(offsets_mv)}")
+    for value in offsets_mv:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SearchError(f"offset {value!r} is not a number")
+    return max(offsets_mv, key=abs)
 
 
 def read_level(output, name):
@@ -165,15 +180,22 @@ def split_control(template):
     return circuit, found.group(1)
 
 
+SDATA_STARTS = {"low": "0", "high": "{vdd}"}
+
+
 class SessionDecider:
     """Each bisection step in one ngspice process: the circuit is loaded once, and every step sets the
     input difference on the deck's source vdv and runs the deck's control lines again, so the
-    sample's mismatch and the parsed circuit are shared by all steps."""
+    sample's mismatch and the parsed circuit are shared by all steps. SDATA starts every step at the
+    level named by start."""
 
-    def __init__(self, template, fields, workdir, session_factory=NgspiceSession, name="offset_session"):
+    def __init__(self, template, fields, workdir, session_factory=NgspiceSession, name="offset_session",
+                 start="low"):
         self.workdir = pathlib.Path(workdir)
+        if start not in SDATA_STARTS:
+            raise SearchError(f"SDATA cannot start {start!r}, only {' or '.join(SDATA_STARTS)}")
         circuit, self.control = split_control(template)
-        for key, value in {**fields, "DV": "0"}.items():
+        for key, value in {**fields, "DV": "0", "SDATA_START": SDATA_STARTS[start]}.items():
             circuit = circuit.replace(f"@{key}@", str(value))
         left = re.findall(r"@[A-Z_]+@", circuit + self.control)
         if left:
@@ -207,6 +229,14 @@ def required(name):
     return value
 
 
+def bisect_from(start, template, fields, workdir, session_factory, low_mv, high_mv, steps, name):
+    decider = SessionDecider(template, fields, workdir, session_factory, name, start)
+    try:
+        return bisect_offset(decider, low_mv, high_mv, steps), decider.steps
+    finally:
+        decider.close()
+
+
 def main(argv=None, session_factory=NgspiceSession):
     parser = argparse.ArgumentParser(prog="python3 -m measure.offset",
                                      description="bisect the sense amplifier's input offset")
@@ -214,7 +244,10 @@ def main(argv=None, session_factory=NgspiceSession):
     parser.add_argument("--low-mv", type=float, default=-40.0)
     parser.add_argument("--high-mv", type=float, default=40.0)
     parser.add_argument("--steps", type=int, default=12)
+    parser.add_argument("--both-starts", action="store_true",
+                        help="bisect once with SDATA starting low and once starting high, and print the larger offset")
     arguments = parser.parse_args(argv)
+    search = (arguments.low_mv, arguments.high_mv, arguments.steps)
 
     try:
         workdir = pathlib.Path(required("SIGNOFF_DIR"))
@@ -227,17 +260,28 @@ def main(argv=None, session_factory=NgspiceSession):
         template = pathlib.Path(arguments.template).read_text()
         if session_factory is NgspiceSession:
             write_spiceinit(workdir, required("PDK_ROOT"))
-        decider = SessionDecider(template, fields, workdir, session_factory)
-        try:
-            offset = bisect_offset(decider, arguments.low_mv, arguments.high_mv, arguments.steps)
-        finally:
-            decider.close()
+        if arguments.both_starts:
+            offsets = {}
+            simulations = 0
+            for start in SDATA_STARTS:
+                offsets[start], count = bisect_from(start, template, fields, workdir, session_factory, *search,
+                                                    name=f"offset_{start}_start")
+                simulations += count
+            systematic = larger_magnitude([offsets["low"], offsets["high"]])
+        else:
+            offset, simulations = bisect_from("low", template, fields, workdir, session_factory, *search,
+                                              name="offset_session")
     except (SimulationError, SearchError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
 
-    print(f"offset_mv = {offset:.4f}")
-    print(f"offset_simulations = {decider.steps}")
+    if arguments.both_starts:
+        print(f"offset_low_start_mv = {offsets['low']:.4f}")
+        print(f"offset_high_start_mv = {offsets['high']:.4f}")
+        print(f"systematic_offset_mv = {systematic:.4f}")
+    else:
+        print(f"offset_mv = {offset:.4f}")
+    print(f"offset_simulations = {simulations}")
     return 0
 
 

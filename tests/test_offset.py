@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import pytest
 
@@ -194,3 +195,90 @@ def test_ngspice_session_times_out(tmp_path):
             decider(10.0)
     finally:
         decider.close()
+
+
+@pytest.mark.parametrize("offsets_mv, expected_mv", [
+    ([-1.2, 0.8], -1.2),
+    ([0.8, -1.2], -1.2),
+    ([1.2, -0.8], 1.2),
+    ([-0.8, 1.2], 1.2),
+    ([-3.5, -2.9], -3.5),
+    ([-2.9, -3.5], -3.5),
+    ([0.4, 2.0], 2.0),
+    ([1.0, -1.0], 1.0),
+])
+def test_larger_magnitude_keeps_its_sign(offsets_mv, expected_mv):
+    assert offset.larger_magnitude(offsets_mv) == expected_mv
+
+
+@pytest.mark.parametrize("offsets_mv", [
+    [None, 0.8], [-1.2, None], ["-1.2", 0.8], [float("nan"), 0.8], [0.8, float("inf")], [True, 0.5], [-1.2], [],
+])
+def test_larger_magnitude_of_a_missing_or_garbled_offset_fails(offsets_mv):
+    with pytest.raises(offset.SearchError):
+        offset.larger_magnitude(offsets_mv)
+
+
+START_LINE = re.compile(r"^\.ic v\(sdata\)=(\S+)$", re.MULTILINE)
+TEMPLATE = pathlib.Path(__file__).parents[1] / "benches" / "sa_offset.sp"
+
+
+def sdata_start(deck):
+    found = START_LINE.findall(pathlib.Path(deck).read_text())
+    assert len(found) == 1
+    return found[0]
+
+
+def by_start(low_start, high_start):
+    """A fake session for each start of SDATA, chosen by the deck's .ic line."""
+    sessions = {"0": low_start, "{vdd}": high_start}
+    return lambda deck, workdir: sessions[sdata_start(deck)](deck, workdir)
+
+
+@pytest.mark.parametrize("start, level", [("low", "0"), ("high", "{vdd}")])
+def test_sdata_start_is_set_in_the_deck(tmp_path, start, level):
+    session = FakeSession(0)
+    offset.SessionDecider(TEMPLATE.read_text(), {"HEADER": "h", "NETLIST": "n", "STDCELLS": "s"}, tmp_path,
+                          session, start=start)
+    assert sdata_start(session.deck) == level
+
+
+def test_unknown_sdata_start_fails(tmp_path):
+    with pytest.raises(offset.SearchError, match="middle"):
+        offset.SessionDecider(TEMPLATE.read_text(), {}, tmp_path, FakeSession(0), start="middle")
+
+
+def test_single_bisection_starts_low(signoff_environment):
+    session = FakeSession(1.0)
+    assert offset.main([], session_factory=session) == 0
+    assert sdata_start(session.deck) == "0"
+
+
+def printed_figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+@pytest.mark.parametrize("low_mv, high_mv, systematic_mv", [
+    (-1.2, 0.8, -1.2), (0.8, -1.2, -1.2), (2.5, -0.6, 2.5), (-0.6, 2.5, 2.5), (-3.5, -2.9, -3.5),
+])
+def test_both_starts_print_the_larger_offset(signoff_environment, capsys, low_mv, high_mv, systematic_mv):
+    low, high = FakeSession(low_mv), FakeSession(high_mv)
+    assert offset.main(["--steps", "11", "--both-starts"], session_factory=by_start(low, high)) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    resolution_mv = 80 / 2**11
+    assert abs(figures["offset_low_start_mv"] - low_mv) <= resolution_mv
+    assert abs(figures["offset_high_start_mv"] - high_mv) <= resolution_mv
+    assert abs(figures["systematic_offset_mv"] - systematic_mv) <= resolution_mv
+    assert figures["offset_simulations"] == 26
+    assert len(low.commands) == len(high.commands) == 13
+    assert low.closed and high.closed
+    assert {path.name for path in signoff_environment.glob("*.sp")} == {"offset_low_start.sp", "offset_high_start.sp"}
+
+
+@pytest.mark.parametrize("garbled", ["low", "high"])
+def test_both_starts_fail_on_garbled_output(signoff_environment, capsys, garbled):
+    answer = (CASES / "offset_garbled.log").read_text()
+    sessions = {start: FakeSession(-1.2, answer=answer if start == garbled else None) for start in ("low", "high")}
+    assert offset.main(["--both-starts"], session_factory=by_start(sessions["low"], sessions["high"])) != 0
+    assert "systematic_offset_mv" not in capsys.readouterr().out
+    assert sessions[garbled].closed
