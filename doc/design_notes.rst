@@ -628,3 +628,50 @@ Flow and offset plumbing
 - One 10-sample offset run of the resized sense amplifier gave no value in any sample, because
   ``make netlists`` rewrote sense_amp.spice while the run read it. It was run again with the
   netlists left alone.
+
+Systematic offset
+-----------------
+The 30 seeds of sa_offset leave a standard error of about 0.6 mV on their mean, too coarse for the
+offset of the drawn sense amplifier itself. sa_offset_nominal bisects the offset with the nominal
+models over -40 to +40 mV in 11 steps (a final interval of 0.04 mV), once with SDATA starting low
+and once starting high, and prints the one farther from zero as systematic_offset_mv. It has no row
+yet and is not run in CI. On commit d1fe79d, at the five locked corners (figures in mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - extracted, SDATA low
+     - extracted, SDATA high
+     - schematic, SDATA low
+     - schematic, SDATA high
+   * - tt
+     - -3.50
+     - -2.91
+     - -2.44
+     - -1.39
+   * - ss_cold
+     - -2.75
+     - -2.48
+     - -2.44
+     - -1.82
+   * - ff_hot
+     - -3.96
+     - -3.07
+     - -2.25
+     - -0.84
+   * - sf_cold
+     - -3.30
+     - -2.91
+     - -2.48
+     - -1.74
+   * - fs_hot
+     - -3.85
+     - -3.18
+     - -2.71
+     - -1.46
+
+SDATA starting low gives the larger offset at every corner, from -2.75 to -3.96 mV extracted and
+-2.25 to -2.71 mV on the schematic. The layout moves it by a further -0.3 (ss_cold) to -1.7 mV
+(ff_hot). One corner takes about 37 s extracted and 25 s on the schematic (26 simulations), with
+two corners run at a time.
