@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
-from make_analog import WIRE_LOAD, timer_wires, vref_decoupling  # noqa: E402
+from make_analog import WIRE_LOAD, area_params, timer_wires, vref_decoupling  # noqa: E402
 
 ROWS = (0, 1)
 OTHER_COLUMNS = range(1, 16)
@@ -19,6 +19,9 @@ def rig():
         "* the second port line brings out the timer's and drivers' nets for probes and a twin column",
         "* rows 0 and 1 are driven, rows 2 to 15 are held off; 15 more sense amplifiers",
         "* load the timer and VREF as the other columns do",
+        "",
+        "* areas of the VREF decoupling and of the 256 cells",
+        *area_params(),
         "",
         ".subckt column_rig WWLEN0 WWLEN1 RWLEN0 RWLEN1 WDATA RD VREF SDATA VDD VDDH VSS",
         "+ wwl0 wwl1 rwl0 rwl1 wdata_buf pre_n pae sae wle",

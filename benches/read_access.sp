@@ -30,6 +30,8 @@ xrig wwlen0 wwlen1 rwlen0 rwlen1 wdata rd vref sdata vdd_pin vddh_pin 0
 xseq_in sdata_seq sdata vdd_pin 0 sg13g2_buf_1
 
 .save v(sdata) v(vref) v(vdd_pin) v(rwl0) v(rwl1) v(sae)
+.csparam vref_decoupling_um2={vref_decoupling_um2}
+.csparam array_um2={array_um2}
 .include benches/column_steps.inc
 .tran 50p 105n
 
@@ -55,5 +57,7 @@ meas tran sae_one when v(sae)=$&half rise=1 td=65n
 meas tran vref_sae find v(vref) at=sae_one
 let vref_dip_mv = (vref_rest - vref_sae) * 1000
 echo vref_dip_mv = $&vref_dip_mv
+echo vref_decoupling_um2 = $&vref_decoupling_um2
+echo array_um2 = $&array_um2
 .endc
 .end

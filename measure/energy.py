@@ -1,4 +1,4 @@
-"""Energy drawn from the macro's supplies over a time window.
+"""Energy drawn from the macro's supplies over one or more time windows.
 
 Each supply is a pair of columns: the voltage at the macro's pin and the current of
 the ngspice source that feeds it.  ngspice counts a source's current from its plus
@@ -98,11 +98,48 @@ def parse_charge(text):
     return parts
 
 
+def parse_window(text):
+    parts = text.split(":")
+    if len(parts) != 3 or not parts[0].isidentifier():
+        raise argparse.ArgumentTypeError(f"window {text!r} is not NAME:START_NS:STOP_NS")
+    try:
+        start, stop = float(parts[1]), float(parts[2])
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"window {text!r} has a time that is not a number") from None
+    if not start < stop:
+        raise argparse.ArgumentTypeError(f"window {text!r} does not start before it stops")
+    return parts[0], start, stop
+
+
+def overlapping(windows):
+    """The first pair of windows that share some time, or None; windows may touch."""
+    ordered = sorted(windows, key=lambda window: window[1])
+    for earlier, later in zip(ordered, ordered[1:]):
+        if later[1] < earlier[2]:
+            return earlier, later
+    return None
+
+
+def window_figures(table, args, prefix, start, stop):
+    """The figure lines of one window; every name carries the window's prefix after its kind."""
+    tag = f"{prefix}_" if prefix else ""
+    energies = {name: supply_energy(table, voltage, current, start, stop) for name, voltage, current in args.supply}
+    lines = [(f"energy_{tag}{name}_pj", f"{energy * 1e12:.4f}") for name, energy in energies.items()]
+    lines += [(f"part_{tag}{name}_pj", f"{gated_energy(table, voltage, current, gate, start, stop) * 1e12:.4f}")
+              for name, voltage, current, gate in args.part]
+    lines += [(f"charge_{tag}{name}_fc", f"{drawn_charge(table, current, start, stop) * 1e15:.2f}")
+              for name, current in args.charge]
+    lines.append((f"energy_{prefix}_pj" if prefix else "energy_pj", f"{sum(energies.values()) * 1e12:.4f}"))
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("table")
     parser.add_argument("--start-ns", type=float, required=True)
     parser.add_argument("--stop-ns", type=float, required=True)
+    parser.add_argument("--window", type=parse_window, action="append", default=[],
+                        help="NAME:START_NS:STOP_NS, a further window whose figures carry NAME after their kind")
     parser.add_argument("--supply", type=parse_supply, action="append", required=True,
                         help="NAME:VOLTAGE_COLUMN:CURRENT_COLUMN, repeated for each supply")
     parser.add_argument("--part", type=parse_part, action="append", default=[],
@@ -110,24 +147,28 @@ def main(argv=None):
     parser.add_argument("--charge", type=parse_charge, action="append", default=[],
                         help="NAME:CURRENT_COLUMN, charge drawn from a source that is not a supply")
     args = parser.parse_args(argv)
-    start, stop = args.start_ns / 1e9, args.stop_ns / 1e9
+    if not args.start_ns < args.stop_ns:
+        parser.error(f"the window {args.start_ns:g} to {args.stop_ns:g} ns does not start before it stops")
+    windows = [("", args.start_ns, args.stop_ns)] + args.window
+    if clash := overlapping(windows):
+        first, second = (name or "unnamed" for name, _, _ in clash)
+        parser.error(f"windows {first} and {second} overlap")
+
     try:
         table = read_table(args.table)
-        energies = {name: supply_energy(table, voltage, current, start, stop)
-                    for name, voltage, current in args.supply}
-        parts = {name: gated_energy(table, voltage, current, gate, start, stop)
-                 for name, voltage, current, gate in args.part}
-        charges = {name: drawn_charge(table, current, start, stop) for name, current in args.charge}
+        lines = [line for prefix, start, stop in windows
+                 for line in window_figures(table, args, prefix, start / 1e9, stop / 1e9)]
     except WaveformError as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1
-    for name, energy in energies.items():
-        print(f"energy_{name}_pj = {energy * 1e12:.4f}")
-    for name, energy in parts.items():
-        print(f"part_{name}_pj = {energy * 1e12:.4f}")
-    for name, charge in charges.items():
-        print(f"charge_{name}_fc = {charge * 1e15:.2f}")
-    print(f"energy_pj = {sum(energies.values()) * 1e12:.4f}")
+
+    names = [name for name, _ in lines]
+    if repeated := sorted({name for name in names if names.count(name) > 1}):
+        print(f"energy: figures {', '.join(repeated)} would be printed twice; rename a window or a supply",
+              file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value}")
     return 0
 
 

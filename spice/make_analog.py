@@ -20,8 +20,23 @@ def timer_wires():
     return wires + [f"xwire_wle wle VSS cparasitic C={WIRE_LOAD}"]
 
 
+# VREF decoupling, three 40 x 40 um MIM capacitors
+VREF_CAPACITORS = 3
+VREF_CAPACITOR_SIDE_UM = 40
+
+# the gain cell is not drawn yet; its area is an estimate, and the 5 um column pitch follows from it
+CELL_AREA_UM2 = 16
+
+
 def vref_decoupling():
-    return [f"xvref_dec{index} VREF VSS cap_cmim w=40u l=40u" for index in range(3)]
+    return [f"xvref_dec{index} VREF VSS cap_cmim w={VREF_CAPACITOR_SIDE_UM}u l={VREF_CAPACITOR_SIDE_UM}u"
+            for index in range(VREF_CAPACITORS)]
+
+
+def area_params():
+    """Top-level parameters that let a bench print the decoupling's area against the array's."""
+    return [f".param vref_decoupling_um2={VREF_CAPACITORS * VREF_CAPACITOR_SIDE_UM ** 2}",
+            f".param array_um2={len(WORDS) * len(BITS) * CELL_AREA_UM2}"]
 
 
 def bus(name, indices):

@@ -105,3 +105,64 @@ def test_part_without_gate_takes_the_window(capsys):
                           "--part", "whole:vdd_pin:vvdd"])
     assert status == 0
     assert "part_whole_pj = 12.0000" in capsys.readouterr().out
+
+
+WINDOWS = CASES / "energy_windows.txt"
+FIRST_READ = {"energy_vdd_pj": "12.0000", "part_tails_pj": "3.6000", "part_resets_pj": "8.4000",
+              "charge_vref_fc": "12.00", "energy_pj": "12.0000"}
+SECOND_READ = {"energy_vdd_pj": "36.0000", "part_tails_pj": "14.4000", "part_resets_pj": "21.6000",
+               "charge_vref_fc": "20.00", "energy_pj": "36.0000"}
+WINDOW_PARTS = ["--supply", "vdd:vdd_pin:vvdd", "--part", "tails:vdd_pin:vvdd:pae",
+                "--part", "resets:vdd_pin:vvdd:!pae", "--charge", "vref:vvref"]
+
+
+def printed(out):
+    return dict(line.split(" = ") for line in out.splitlines())
+
+
+@pytest.mark.parametrize("main, other, main_read, other_read", [
+    ("25:45", "5:25", SECOND_READ, FIRST_READ),
+    ("5:25", "25:45", FIRST_READ, SECOND_READ),
+])
+def test_each_window_prints_its_own_figures(capsys, main, other, main_read, other_read):
+    start, stop = main.split(":")
+    status = energy.main([str(WINDOWS), "--start-ns", start, "--stop-ns", stop, "--window", f"aaaa:{other}"]
+                         + WINDOW_PARTS)
+    assert status == 0
+    figures = printed(capsys.readouterr().out)
+    expected = dict(main_read)
+    expected.update({"energy_aaaa_vdd_pj": other_read["energy_vdd_pj"],
+                     "part_aaaa_tails_pj": other_read["part_tails_pj"],
+                     "part_aaaa_resets_pj": other_read["part_resets_pj"],
+                     "charge_aaaa_vref_fc": other_read["charge_vref_fc"],
+                     "energy_aaaa_pj": other_read["energy_pj"]})
+    assert figures == expected
+
+
+def test_overlapping_windows_fail():
+    with pytest.raises(SystemExit):
+        energy.main([str(WINDOWS), "--start-ns", "25", "--stop-ns", "45", "--window", "aaaa:5:26"] + WINDOW_PARTS)
+    with pytest.raises(SystemExit):
+        energy.main([str(WINDOWS), "--start-ns", "5", "--stop-ns", "25", "--window", "aaaa:25:45",
+                     "--window", "late:30:35"] + WINDOW_PARTS)
+
+
+def test_missing_window_fails():
+    # the table ends at 50 ns
+    assert energy.main([str(WINDOWS), "--start-ns", "25", "--stop-ns", "45", "--window", "aaaa:45:65"]
+                       + WINDOW_PARTS) == 1
+    with pytest.raises(SystemExit):
+        energy.main([str(WINDOWS), "--window", "aaaa:5:25"] + WINDOW_PARTS)
+
+
+@pytest.mark.parametrize("window", ["aaaa:5", "aaaa:5:25:45", ":5:25", "aaaa:5:x", "aaaa:25:5", "aaaa:5:5"])
+def test_garbled_window_is_refused(window):
+    with pytest.raises(SystemExit):
+        energy.main([str(WINDOWS), "--start-ns", "25", "--stop-ns", "45", "--window", window] + WINDOW_PARTS)
+
+
+def test_figure_printed_twice_fails(capsys):
+    # the window's total and the main window's supply would both be energy_aaaa_pj
+    assert energy.main([str(WINDOWS), "--start-ns", "25", "--stop-ns", "45", "--window", "aaaa:5:25",
+                        "--supply", "aaaa:vdd_pin:vvdd"]) == 1
+    assert capsys.readouterr().out == ""

@@ -42,3 +42,15 @@ if __name__ == "__main__":
     write("energy_gated.txt", ["time", "v(vdd_pin)", "i(vvdd)", "v(pae)", "i(vvref)"],
           [[t * 1e-9, 1.2, -1e-3 if 10 <= t < 20 else 0.0, gate.get(t, 0.0), -2e-6 if 12 <= t <= 17 else 0.0]
            for t in range(31)])
+
+    # two reads: 1 mA from 10 to 20 ns and 3 mA from 30 to 40 ns, the gate high from 12.5 to 15.5 ns and
+    # from 32.5 to 36.5 ns, 2 uA drawn from the reference from 12 to 17 ns and 5 uA from 32 to 35 ns
+    def read_current(t):
+        return -1e-3 if 10 <= t < 20 else -3e-3 if 30 <= t < 40 else 0.0
+
+    def reference_current(t):
+        return -2e-6 if 12 <= t <= 17 else -5e-6 if 32 <= t <= 35 else 0.0
+
+    write("energy_windows.txt", ["time", "v(vdd_pin)", "i(vvdd)", "v(pae)", "i(vvref)"],
+          [[t * 1e-9, 1.2, read_current(t), 1.2 if t in (13, 14, 15, 33, 34, 35, 36) else 0.0, reference_current(t)]
+           for t in range(51)])
