@@ -195,6 +195,18 @@ wordline 0.11 pJ). Three attempts at the 8 pJ aimed at failed:
 The restore (1.39 pJ) and most of the VREF dip come from the input pair's 96 fF on every bitline.
 A smaller pair would cut both and the lead that PAE needs, but the offset rows rest on its area.
 
+The row read_energy now judges the costliest word. A checkerboard word discharges and restores
+only half the bitlines, so the bench writes 16'hFFFF, 16'hAAAA and 16'h0000 into words 2, 0 and 1,
+reads word 0 twice and then words 1 and 2, and integrates two windows: the read of 16'hFFFF after
+the read of 16'h0000 (energy_pj), in which every bitline falls and every output latch flips, and
+the second read of 16'hAAAA (energy_aaaa_pj), the bench's earlier definition. read_errors counts
+every bit of the last three reads. In a signoff sim run at tt on the tree committed as 3055c8c
+(extracted sense amplifier), 16'hFFFF took 10.69 pJ (tails 5.32, resets 0.45, latch 0.62, restore
+2.54, timer 1.57, wordline 0.13 pJ, 31.7 fC drawn on VREF), over the 10 pJ limit, and 16'hAAAA took
+9.52 pJ, as in the clean-clone CI run of commit fca7c69. The transient is 145 ns instead of 65 ns,
+and the run took 10.9 minutes on a busy machine about half as fast as the CI machine, so the bench's
+time-out was raised from 10 to 20 minutes.
+
 VREF decoupling
 ---------------
 VREF is decoupled by three 40 x 40 um MIM capacitors, 4,800 um^2, about the area of the 256 cells
@@ -203,6 +215,11 @@ clean-clone run (read_access, schematic), against the plan's 5 mV aim, because s
 of about 96 fF each draw their charge from VREF when the preamplifiers turn on and when the bitlines
 move. The read budget carries the dip on both sides. Cutting it needs a smaller input pair (see the
 read energy entry) or more area.
+
+read_access prints both areas beside the dip at every corner (vref_decoupling_um2 and array_um2,
+4,800 and 4,096 um^2). Both come from parameters that spice/make_analog.py types out into the column
+rig from the same constants as the capacitors, and the array's figure is 256 cells at the estimated
+16 um^2.
 
 Stability of the preamplifier
 -----------------------------
