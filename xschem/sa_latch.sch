@@ -10,7 +10,7 @@ T {first stage: PMOS pair at VDD less a load's VGS, mirrors the preamp loads, tw
 T {0.36 um^2 a side, l=0.3u for the extracted DP and DN wiring: about 3.7 mV sigma scaled by area, 1.5 mV at the input. Kept small because} -400 -320 0 0 0.2 0.2 {}
 T {its channel charge and overlap kick OUTN, and RBL with it, when TAILP and DN step at SAE} -400 -300 0 0 0.2 0.2 {}
 T {resets hold DP and DN low while SAE is low, minimum size to keep DP and DN light} -400 60 0 0 0.2 0.2 {}
-T {second stage: cross-coupled inverters, DP and DN gate NMOS in series with the latch NMOS,} 300 -340 0 0 0.2 0.2 {}
+T {second stage: cross-coupled inverters, DP and DN gate NMOS (l=0.2u for area) in series with the latch NMOS,} 300 -340 0 0 0.2 0.2 {}
 T {so no input device fights the latch once DP and DN both reach VDD} 300 -320 0 0 0.2 0.2 {}
 T {outputs precharged high while SAE is low, clocked NMOS tail} 300 -300 0 0 0.2 0.2 {}
 T {set-reset latch of two NAND gates holds SDATA through the reset; SET_N low sets SDATA} 300 260 0 0 0.2 0.2 {}
@@ -95,12 +95,12 @@ C {devices/lab_pin.sym} 520 -130 0 0 {name=l57 lab=RESET_N}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l58 lab=SET_N}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l59 lab=XR}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN3 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l61 lab=XS}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l62 lab=DP}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l63 lab=TAILN}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MN4 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l65 lab=XR}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l66 lab=DN}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l67 lab=TAILN}
