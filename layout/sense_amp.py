@@ -32,6 +32,10 @@ def mirror(x):
     return WIDTH - x
 
 
+def both(x):
+    return (x, mirror(x))
+
+
 # vias and gate contacts
 
 def via1(x, y, m1="h", m2="v"):
@@ -63,7 +67,7 @@ def pad(x, y, via=False, alone=False):
         rect("m1", x - 0.155, y - 0.15, x + 0.155, y + 0.15)
 
 
-# transistor rows and rails
+# rows of vertical gates and stacks of horizontal ones
 
 def row(kind, x0, y0, height, segments):
     # segments left to right: a number is a gate length, a pair (length, contacted) a source or drain
@@ -88,6 +92,47 @@ def row(kind, x0, y0, height, segments):
     return contacts, gates
 
 
+STEP = 0.23
+
+
+def stack_fingers(kind, y0, parts, x=MID):
+    # parts bottom to top: a pair (length, width) is a gate, a number a contacted source or drain whose
+    # width follows its gates, and a list [length, step] such a strip whose wider gate keeps its width
+    # for step instead of STEP
+    diffusion, contact = {"n": ("ndiff", "ndc"), "p": ("pdiff", "pdc")}[kind]
+    y, strips, gates = y0, [], []
+    for n, part in enumerate(parts):
+        if isinstance(part, tuple):
+            length, width = part
+            rect(diffusion, x - width / 2, y, x + width / 2, y + length)
+            rect("poly", x - width / 2 - 0.18, y, x + width / 2 + 0.18, y + length)
+            gates.append((y + length / 2, width))
+            y += length
+            continue
+        length, step = part if isinstance(part, list) else (part, STEP)
+        below = parts[n - 1][1] if n > 0 else None
+        above = parts[n + 1][1] if n + 1 < len(parts) else None
+        narrow = min(w for w in (below, above) if w)
+        contact_width = narrow
+        mid = y + 0.15 if n == 0 else y + length - 0.15 if n == len(parts) - 1 else y + length / 2
+        rect(diffusion, x - narrow / 2, y, x + narrow / 2, y + length)
+        if below and below > narrow:
+            rect(diffusion, x - below / 2, y, x + below / 2, y + step)
+            if mid + 0.15 <= y + step:
+                contact_width = below
+        if above and above > narrow:
+            rect(diffusion, x - above / 2, y + length - step, x + above / 2, y + length)
+            if mid - 0.15 >= y + length - step:
+                contact_width = above
+        inset = 0.12 if contact_width >= 0.6 else contact_width / 2 - 0.08
+        half = contact_width / 2 - inset
+        rect(contact, x - half, mid - 0.08, x + half, mid + 0.08)
+        rect("m1", x - max(half + 0.05, 0.29), mid - 0.08, x + max(half + 0.05, 0.29), mid + 0.08)
+        strips.append(mid)
+        y += length
+    return strips, gates, y
+
+
 def centre(span):
     return (span[0] + span[1]) / 2
 
@@ -106,12 +151,33 @@ def label(name, index, layer, x1, y1, x2, y2):
 
 C, N = (0.70, True), (0.70, False)
 END = (0.55, True)
-vss_rails, vdd_rails = [], []
+vss_rails, vdd_rails, vdd_lines = [], [], []
 
 
 def bridge(gate, y1, y2):
     rect("poly", gate[0], y1, gate[1], y2)
 
+
+def side_pads(rungs, kinds, pads, poly_half):
+    # gate pads of a stack: kinds name each rung's side, "l", "r" or "b" for both
+    for (y, _), kind in zip(rungs, kinds):
+        for x in {"l": pads[:1], "r": pads[1:], "b": pads}[kind]:
+            rect("poly", min(x, MID), y - poly_half, max(x, MID), y + poly_half)
+            pad(x, y)
+
+
+def tie_dummies(rungs, kinds, strips, nets, pads, supply):
+    # each dummy's pads down or up to the nearest strip on its supply
+    for (y, _), kind in zip(rungs, kinds):
+        if kind == "b":
+            near = min((s for s, net in zip(strips, nets) if net == supply), key=lambda s: abs(s - y))
+            for x in pads:
+                vwire("m1", x, min(y, near), max(y, near), 0.26)
+
+
+# The drawing is mirrored about x = MID: RBL, OUTN, DN, XR and RESET_N lie on the left, and VREF,
+# OUTP, DP, XS and SET_N on the right. Each pair of such nets takes mirrored routes, and a net
+# whose partner needs a longer wire gets a stub of the same metal.
 
 # output set-reset latch
 
@@ -140,214 +206,163 @@ pad(sdata_n_gate, 1.80)
 pad(sdata_gate, 2.20)
 hwire("m1", sdata_n_gate, sdata_n, 1.80)
 hwire("m1", sdata, sdata_gate, 2.20)
-for x, top in ((set_gate, 6.70), (reset_gate, 7.10)):
-    pad(x, 0.70, via=True, alone=True)
-    vwire("m2", x, 0.70, top, 0.2)
-via1(sdata, 1.25, m1="v")
-vwire("m2", sdata, 0.0, 1.25, 0.2)
+for x in (sdata, sdata_n):
+    via1(x, 1.25, m1="v")
+    vwire("m2", x, 0.0, 1.25, 0.2)
 label("SDATA", 6, "m2", sdata - 0.1, 0.0, sdata + 0.1, 0.3)
 
 # latch second stage
 
-sae_row = [(0.965, True), 0.13, (2.03, True), 0.13, (0.965, True)]
-_, gates = row("p", 2.89, 4.45, 0.5, sae_row)
-sae_left, sae_right = map(centre, gates)
-vwire("m1", MID, vdd_rail, 4.47)
-for x in (sae_left, sae_right):
-    pad(x, 5.20, via=True, alone=True)
-    vwire("m2", x, 5.20, 10.15, 0.2)
-_, upper = row("p", 2.89, 5.45, 1.0, [END, 0.13, (2.86, True), 0.13, END])
-vwire("m1", MID, 4.93, 5.47)
-contacts, gates = row("n", 2.89, 7.35, 1.0, [END, 0.13, N, 0.13, (1.2, True), 0.13, N, 0.13, END])
-set_n, _, tail_n, _, reset_n = contacts
-_, dp_gate, dn_gate, _ = map(centre, gates)
+# MP4, the SAE inverter's PMOS in two halves around SAE_N, and MP1, all gated by one poly bar
+sae_row = [END, 0.13, (0.86, True), 0.13, (0.88, True), 0.13, (0.86, True), 0.13, END]
+contacts, gates = row("p", 2.89, 4.45, 0.5, sae_row)
+vdd_left, vdd_right = contacts[1], contacts[3]
+for x in (vdd_left, vdd_right):
+    vwire("m1", x, vdd_rail, 4.47)
+sae_bar = 5.20
+rect("poly", 2.45, sae_bar - 0.1, 7.55, sae_bar + 0.1)
+for gate in gates:
+    bridge(gate, 4.95, sae_bar)
+sae_feed = 2.60
+for x in both(sae_feed):
+    pad(x, sae_bar, via=True, alone=True)
+sae_n_low = 4.70
+via1(MID, sae_n_low, m1="v")
+rect("m1", MID - 0.15, 4.47, MID + 0.15, 4.93)
+
+# MP3 and MP2, whose gates run on down to MN2 and MN1
+upper_y = 5.75
+_, upper = row("p", 2.89, upper_y, 1.0, [END, 0.13, (2.86, False), 0.13, END])
+for x in (vdd_left, vdd_right):
+    rect("pdc", x - 0.08, upper_y + 0.07, x + 0.08, upper_y + 0.93)
+    vwire("m1", x, 4.93, upper_y + 0.98)
+n_row_y = 7.65
+contacts, gates = row("n", 2.89, n_row_y, 1.0, [END, 0.13, N, 0.2, (1.06, True), 0.2, N, 0.13, END])
+reset_n, _, tail_n, _, set_n = contacts
+_, dn_gate, dp_gate, _ = map(centre, gates)
 for gate in upper:
-    bridge(gate, 6.45, 7.35)
-for x in (set_n, reset_n):
-    vwire("m1", x, 4.47, 8.33)
-hwire("m1", set_n - 0.08, reset_gate + 0.13, 6.70)
-pad(reset_gate, 6.70)
-via1(set_gate, 6.70)
-hwire("m1", set_gate - 0.13, reset_n + 0.08, 7.10)
-pad(set_gate, 7.10)
-via1(reset_gate, 7.10)
-for x in (dp_gate, dn_gate):
-    pad(x, 8.60, via=True, alone=True)
-contacts, _ = row("n", 2.89, 8.85, 1.0, sae_row)
-vwire("m1", tail_n, 8.33, 8.87)
-for x in (sae_left, sae_right):
-    pad(x, 10.15, via=True)
-hwire("m1", sae_left - 0.145, sae_right + 0.145, 10.15, 0.21)
-vss_rail = rail("psd", "psc", 10.45)
+    bridge(gate, upper_y + 1.0, n_row_y)
+for x in (reset_n, set_n):
+    vwire("m1", x, 4.47, n_row_y + 0.98)
+rect("nwell", 0.0, 2.2, WIDTH, 7.20)
+
+# cross-coupling, SET_N to the left column and RESET_N to the right one, both from the set-reset
+# latch's gates on metal2 of equal length
+cross_set, cross_reset = 7.00, 7.40
+hwire("m1", set_gate - 0.13, set_n + 0.08, cross_set)
+hwire("m1", reset_n - 0.08, reset_gate + 0.13, cross_reset)
+for x, y in ((set_gate, cross_set), (reset_gate, cross_reset)):
+    pad(x, 0.70, via=True, alone=True)
+    vwire("m2", x, 0.70, cross_reset + 0.145, 0.2)
+    pad(x, y)
+    via1(x, y)
+
+# DP and DN gates, then the clocked tail stacked with the SAE inverter's NMOS on a shared source
+dx_pad_y = n_row_y + 1.25
+for x in (dn_gate, dp_gate):
+    rect("poly", x - 0.1, n_row_y + 1.0, x + 0.1, dx_pad_y)
+    pad(x, dx_pad_y, via=True)
+    rect("m1", x - 0.25, dx_pad_y - 0.1, x + 0.25, dx_pad_y + 0.1)
+tail_y = dx_pad_y + 0.30
+strips, rungs, top = stack_fingers("n", tail_y, [0.34, (0.13, 2.0), [0.50, 0.42], (0.13, 0.5), 0.34])
+vwire("m1", tail_n, n_row_y + 0.98, strips[0])
+tail_gate, inverter_gate = rungs[0][0], rungs[1][0]
+inverter_pad = 3.72
+for x in both(inverter_pad):
+    rect("poly", min(x, MID) - 0.15, inverter_gate - 0.065, max(x, MID) + 0.15, inverter_gate + 0.065)
+    rect("poly", x - 0.15, tail_gate, x + 0.15, inverter_gate + 0.065)
+    pad(x, tail_gate, alone=True)
+    stack(x, tail_gate)
+vss_rail = rail("psd", "psc", top + 0.27)
 vss_rails.append(vss_rail)
-for x in (contacts[0], contacts[2]):
-    vwire("m1", x, 9.83, vss_rail)
-rect("m3", 0.0, 9.60, WIDTH, 9.80)
-for x in (sae_left, sae_right):
-    via2(x, 9.70)
-label("SAE", 5, "m3", 0.0, 9.60, 0.3, 9.80)
-rect("nwell", 0.0, 2.2, WIDTH, 6.9)
+for x in both(4.20):
+    vwire("m1", x, strips[1], vss_rail)
+sae_n_mid = strips[-1]
+via1(MID, sae_n_mid)
+rect("m3", 0.0, tail_gate - 0.1, WIDTH, tail_gate + 0.1)
+label("SAE", 5, "m3", 0.0, tail_gate - 0.1, 0.3, tail_gate + 0.1)
+for x in both(sae_feed):
+    vwire("m2", x, sae_bar, tail_gate, 0.2)
+    via2(x, tail_gate)
 
 # latch first stage
 
-dp_track, dn_track = dp_gate, dn_gate
-_, gates = row("n", dp_track - 0.15, 11.15, 0.3, [(0.34, True), 0.13, (0.69, True), 0.13, (0.34, True)])
-vwire("m1", MID, vss_rail, 11.17)
-reset_pads = [centre(g) for g in gates]
-for x in reset_pads:
-    pad(x, 11.73)
-hwire("m1", reset_pads[0] - 0.13, reset_pads[1] + 0.13, 11.73)
-stack(MID, 11.73, m3="v")
-for x in (dp_track, dn_track):
-    rect("m1", x - 0.15, 11.0, x + 0.15, 11.43)
-    via1(x, 11.30)
+# DP and DN resets
+clear_y = vss_rail + 0.52
+contacts, gates = row("n", dn_gate - 0.15, clear_y, 0.3, [(0.34, True), 0.13, (0.62, True), 0.13, (0.34, True)])
+vwire("m1", MID, vss_rail, clear_y + 0.02)
+clear_pads = [centre(g) for g in gates]
+sae_n_high = clear_y + 0.60
+for x in clear_pads:
+    pad(x, sae_n_high)
+hwire("m1", clear_pads[0] - 0.13, clear_pads[1] + 0.13, sae_n_high)
+vwire("m2", MID, sae_n_low, sae_n_high, 0.2)
+stack(MID, sae_n_high, m3="v")
+dn_track, dp_track = both(3.45)
+jog_y = clear_y + 0.15
+for x, track in ((dn_gate, dn_track), (dp_gate, dp_track)):
+    vwire("m2", x, dx_pad_y, jog_y, 0.2)
+    via1(x, jog_y)
+    rect("m1", x - 0.16, clear_y - 0.01, x + 0.16, clear_y + 0.31)
+    hwire("m2", min(x, track) - 0.1, max(x, track) + 0.1, jog_y, 0.2)
 
-# input pair, T a DP a T b DN b T b DN b T a DP a T between dummies
-pair_y = 13.60
-pair = [(0.34, True)] + [0.3, (0.38, True)] * 9 + [0.3, (0.34, True)]
-strips, spans = row("p", MID - 3.55, pair_y, 0.3, pair)
-a_spans, b_spans, dummy_spans = spans[1:3] + spans[7:9], spans[3:7], spans[0::9]
-tail_strips, dp_strips, dn_strips = strips[:2] + strips[3:9:2] + strips[9:], strips[2:9:6], strips[4:7:2]
-above = pair_y + 0.65
-for x in strips:
-    # widen metal1 to its minimum area
-    rect("m1", x - 0.14, pair_y - 0.03, x + 0.14, pair_y + 0.33)
-    via1(x, pair_y + 0.15)
+# input pair along y: VDD D DP A T B DN D VDD D DN B T A DP D VDD, A on INP (OUTP), B on INN (OUTN)
+outn, outp = both(3.95)
+pads = both(4.45)
+pair_y = sae_n_high + 0.45
+gap = 0.44
+finger = (0.3, 0.6)
+pair = [0.34] + [finger, gap] * 7 + [finger, 0.34]
+strips, rungs, pair_top = stack_fingers("p", pair_y, pair)
+nets = ["VDD", "DP", "T", "DN", "VDD", "DN", "T", "DP", "VDD"]
+kinds = "brlbblrb"
+side_pads(rungs, kinds, pads, 0.15)
+for (y, _), kind in zip(rungs, kinds):
+    if kind == "r":
+        hwire("m1", pads[1], outp, y)
+        via1(outp, y)
+    if kind == "l":
+        hwire("m1", outn, pads[0], y)
+        via1(outn, y)
+for y, net in zip(strips, nets):
+    if net == "VDD":
+        hwire("m1", 1.60, WIDTH - 0.2, y)
+        vdd_lines.append(y)
+    elif net == "T":
+        via1(MID, y)
+    elif net == "DP":
+        hwire("m1", MID, dp_track + 0.145, y)
+        via1(dp_track, y)
+    else:
+        hwire("m1", dn_track - 0.145, MID, y)
+        via1(dn_track, y)
+tie_dummies(rungs, kinds, strips, nets, pads, "VDD")
+drains_top = max(y for y, net in zip(strips, nets) if net == "DP")
+for track in both(dn_track):
+    vwire("m2", track, jog_y, drains_top, 0.2)
+inputs_low = min(y for (y, _), kind in zip(rungs, kinds) if kind in "lr")
 
-# gates, all above the pair
-for span in a_spans + b_spans:
-    bridge(span, pair_y + 0.3, above)
-    pad(centre(span), above)
-for group in (a_spans[:2], b_spans, a_spans[2:]):
-    hwire("m1", centre(group[0]) - 0.13, centre(group[-1]) + 0.13, above)
-
-# each input rises over its own pair's drain strips, so that DP faces INP as DN faces INN
-inn_link, inp_link = 15.50, 18.20
-for x in dp_strips:
-    via1(x, above)
-    vwire("m2", x, above, inp_link, 0.2)
-    via1(x, inp_link)
-hwire("m1", dp_strips[0] - 0.145, dp_strips[1] + 0.145, inp_link)
-for x in dn_strips:
-    via1(x, above)
-    vwire("m2", x, above, inn_link, 0.2)
-
-# dummies wholly on T, gates included
-for end, span in ((strips[0], dummy_spans[0]), (strips[-1], dummy_spans[1])):
-    gate = centre(span)
-    bridge(span, pair_y + 0.3, above)
-    pad(gate, above)
-    vwire("m1", end, pair_y + 0.02, above)
-    hwire("m1", min(end - 0.08, gate - 0.13), max(end + 0.08, gate + 0.13), above)
-
-# common source up to the clocked tail
-tail_bar = 14.70
-for x in tail_strips:
-    vwire("m2", x, pair_y + 0.15, tail_bar, 0.2)
-    via1(x, tail_bar)
-hwire("m1", tail_strips[0] - 0.145, tail_strips[-1] + 0.145, tail_bar, 0.21)
-
-# drains down to bars of equal length
-# DP's bar lies below DN's, where the DP track stops short of the left DN drop; the heights balance the extracted capacitance.
-dp_bar, dn_bar = 12.65, 13.15
-for y, xs in ((dp_bar, dp_strips), (dn_bar, dn_strips)):
-    hwire("m1", dp_strips[0] - 0.145, dp_strips[1] + 0.145, y, 0.21)
-    for x in xs:
-        via1(x, y)
-        vwire("m2", x, y, pair_y + 0.15, 0.2)
-via1(dp_track, dp_bar)
-vwire("m2", dp_track, 8.60, dp_bar, 0.2)
-# the DN track joins the right DN drop's via in metal2, flush with its top
-vwire("m2", dn_track, 8.60, dn_bar + 0.145, 0.2)
-
-# clocked tail
-contacts, gates = row("p", 3.97, 15.10, 1.5, [END, 0.13, C, 0.13, END])
-vwire("m1", MID, tail_bar, 15.12)
-rect("poly", gates[0][0], 16.78, gates[1][1], 16.91)
-pad(MID, 17.00, alone=True)
-stack(MID, 17.00, m3="v")
-vwire("m3", MID, 11.73, 17.00, 0.2)
-for x in (contacts[0], contacts[2]):
-    vwire("m1", x, 16.58, 17.4)
-
-# SAE inverter
-contacts, gates = row("n", 0.60, 11.15, 0.5, [END, 0.13, END])
-vwire("m1", contacts[0], vss_rail, 11.17)
-inverter_gate = centre(gates[0])
-row("p", 0.60, 12.30, 1.0, [END, 0.13, END])
-bridge(gates[0], 11.65, 12.30)
-pad(inverter_gate, 11.95, via=True, alone=True)
-vwire("m2", inverter_gate, 9.70, 11.95, 0.2)
-via2(inverter_gate, 9.70)
-vwire("m1", contacts[1], 11.63, 13.28)
-vwire("m1", contacts[0], 13.28, 17.4)
-stack(contacts[1], 12.85)
-hwire("m3", contacts[1], MID, 12.85, 0.2)
-vdd_rail = rail("nsd", "nsc", 17.35)
+# clocked tail and the SAE_N line to its gate
+tail_y = pair_top + 0.21
+strips, rungs, tail_top = stack_fingers("p", tail_y, [0.34, (0.13, 3.0), 0.34])
+vwire("m2", MID, pair_y + 0.10, strips[0], 0.2)
+via1(MID, strips[0])
+sae_n_gate = rungs[0][0]
+for x in both(3.20):
+    rect("poly", min(x, MID) - 0.15, sae_n_gate - 0.065, max(x, MID) + 0.15, sae_n_gate + 0.065)
+    pad(x, sae_n_gate, alone=True)
+    stack(x, sae_n_gate)
+rect("m3", 3.20 - 0.145, sae_n_gate - 0.1, mirror(3.20) + 0.145, sae_n_gate + 0.1)
+vwire("m3", MID, sae_n_high, sae_n_gate, 0.2)
+vdd_rail = rail("nsd", "nsc", tail_top + 0.40)
 vdd_rails.append(vdd_rail)
-rect("nwell", 0.0, 11.97, WIDTH, 17.95)
+for x in (4.0, MID, 6.0):
+    vwire("m1", x, strips[1], vdd_rail)
+latch_well_top = vdd_rail + 0.45
+rect("nwell", 0.0, clear_y + 0.65, WIDTH, latch_well_top)
 
-# preamplifier loads on VDDP
-
-outn, outp = 4.10, mirror(4.10)
-vddp_rail = rail("nsd", "nsc", 20.05)
-label("VDDP", 8, "m1", 0.0, 20.08, 0.3, 20.38)
-_, gates = row("p", 3.95, 20.75, 0.3, [(0.535, True), 0.13, (0.77, True), 0.13, (0.535, True)])
-resets = [centre(g) for g in gates]
-for x in resets:
-    pad(x, 21.29)
-hwire("m1", resets[0] - 0.13, resets[1] + 0.13, 21.29)
-stack(resets[0], 21.29)
-vias = [(x, 20.90) for x in (outn, MID, outp)]
-_, gates = row("p", 3.95, 21.80, 0.8, [(0.5, True), 0.2, C, 0.2, (0.5, True)])
-cross_left, cross_right = map(centre, gates)
-vias += [(x, 22.20) for x in (outn, MID, outp)]
-pad(cross_left, 22.85)
-hwire("m1", cross_left - 0.13, outp + 0.145, 22.85)
-via1(outp, 22.85)
-vwire("m1", outp, 22.58, 22.85)
-bridge(gates[1], 22.60, 23.25)
-pad(cross_right, 23.25)
-hwire("m1", outn - 0.145, cross_right + 0.13, 23.25)
-via1(outn, 23.25)
-contacts, gates = row("p", 3.0, 23.80, 1.55, [END, 0.2, C, 0.2, C, 0.2, C, 0.2, END])
-vias += [(x, 24.575) for x in (outn, MID, outp)]
-load_pads = [centre(g) for g in gates]
-for x in load_pads:
-    pad(x, 25.60)
-hwire("m1", load_pads[0] - 0.13, load_pads[1] + 0.13, 25.60)
-hwire("m1", load_pads[2] - 0.13, load_pads[3] + 0.13, 25.60)
-for x in (contacts[1], contacts[3]):
-    vwire("m1", x, 25.33, 25.60)
-for x in (contacts[0], contacts[4]):
-    vwire("m1", x, vddp_rail, 23.82)
-# the lowest vias lie flat, clear of the reset gates' metal1
-for x, y in vias:
-    via1(x, y, m1="h" if y < 21 else "v")
-for x in (outn, MID, outp):
-    rect("m1", x - 0.15, 20.58, x + 0.15, 21.03)
-via1(MID, vddp_rail)
-vwire("m2", MID, vddp_rail, 24.575, 0.2)
-rect("nwell", 0.0, 19.80, WIDTH, 25.80)
-
-# tail switch and substrate ties
-
-contacts, gates = row("n", 2.47, 26.15, 0.5, [(0.34, True), 1.6, (0.34, True)])
-tail_switch_vss, tail = contacts
-pae_pad = 3.0
-rect("poly", pae_pad - 0.15, 25.75, pae_pad + 0.15, 25.97)
-pad(pae_pad, 25.85, via=True, alone=True)
-vwire("m2", pae_pad, 21.33, 25.85, 0.2)
-via2(pae_pad, 21.33)
-rect("m3", 0.0, 21.23, WIDTH, 21.43)
-label("PAE", 4, "m3", 0.0, 21.23, 0.3, 21.43)
-vss_rail = rail("psd", "psc", 27.00)
-vss_rails.append(vss_rail)
-vwire("m1", tail_switch_vss, 26.63, vss_rail)
-rect("m1", tail - 0.15, 26.17, MID + 0.15, 26.63)
-via1(MID, 26.40, m1="v")
-
-# preamplifier input pair
+# preamplifier input pair, fingers across the cell:
+# VSS D T A N A T B P B T B P B T A N A T D VSS, A on RBL and B on VREF
 
 left, right = 1.25, 8.75
 
@@ -374,90 +389,160 @@ def gate_contact(x, y):
     rect("pc", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-order = "AABBBBAAAABBBBAA"
-nets = ["T", "T"]
-for finger in order:
-    nets.append("T" if nets[-1] != "T" else {"A": "N", "B": "P"}[finger])
-nets.append("T")
-strips, gate_rows, top = fingers(27.60, nets, "D" + order + "D")
+order = "AABBBBAA"
+nets = ["S", "T"]
+for kind in order:
+    nets.append("T" if nets[-1] != "T" else {"A": "N", "B": "P"}[kind])
+nets.append("S")
+preamp_y = latch_well_top + 0.35
+strips, gate_rows, preamp_top = fingers(preamp_y, nets, "D" + order + "D")
 track = {"T": MID, "N": outn, "P": outp}
 for net, y in strips:
-    via1(track[net], y)
-vwire("m2", MID, 26.15, strips[-1][1], 0.2)
-vwire("m2", outn, 18.70, max(y for net, y in strips if net == "N"), 0.2)
-vwire("m2", outp, 18.70, max(y for net, y in strips if net == "P"), 0.2)
+    if net != "S":
+        via1(track[net], y)
 for net, y in gate_rows[1:-1]:
     gate_contact(left - 0.24 if net == "A" else right + 0.24, y)
 
-# dummies wholly on T, gates included
-for (_, strip), (_, gate), x in ((strips[0], gate_rows[0], left - 0.24), (strips[-1], gate_rows[-1], right + 0.24)):
-    gate_contact(x, gate)
-    hwire("m1", min(x, MID) - 0.08, max(x, MID) + 0.08, strip)
-    vwire("m1", x, min(strip - 0.08, gate - 0.13), max(strip + 0.08, gate + 0.13))
+# dummies between TAIL and VSS, gates on VSS
+for (_, strip), (_, gate) in ((strips[0], gate_rows[0]), (strips[-1], gate_rows[-1])):
+    for x in (left - 0.24, right + 0.24):
+        gate_contact(x, gate)
+        vwire("m1", x, min(strip - 0.08, gate - 0.13), max(strip + 0.08, gate + 0.13))
+    hwire("m1", 0.2, right + 0.32, strip)
+    via1(0.35, strip)
 
-a_rows = [y for net, y in gate_rows if net == "A"]
-b_rows = [y for net, y in gate_rows if net == "B"]
-rbl_via, vref_via = (left - 0.265, a_rows[-1] + 0.40), (right + 0.265, b_rows[-1] + 0.40)
-vwire("m1", left - 0.24, a_rows[0] - 0.13, rbl_via[1] + 0.145)
-vwire("m1", right + 0.24, b_rows[0] - 0.13, vref_via[1] + 0.145)
+# RBL and VREF columns, of equal length
+first_input, last_input = gate_rows[1][1], gate_rows[-2][1]
+for x in (left - 0.24, right + 0.24):
+    vwire("m1", x, first_input - 0.13, last_input + 0.13)
+rbl_via, vref_via = (left - 0.265, last_input), (right + 0.265, last_input)
 for x, y in (rbl_via, vref_via):
     via1(x, y, m1="v")
-vss_rail = rail("psd", "psc", top + 0.30)
-vss_rails.append(vss_rail)
 
-# outputs down to the latch
-hwire("m2", outn - 0.1, dn_strips[1] + 0.1, inn_link, 0.2)
-vwire("m2", outn, inn_link, 18.70, 0.2)
-via1(outp, inp_link)
-vwire("m2", outp, inp_link, 18.70, 0.2)
+# tail switch, long along y on the axis above the pair
+tail_y = preamp_top + 0.25
+strips, rungs, tail_top = stack_fingers("n", tail_y, [0.34, (1.6, 0.5), 0.34])
+vwire("m1", MID, preamp_top - 0.23, strips[0])
+tail_drain = strips[1]
+via1(MID, tail_drain)
+vwire("m2", MID, preamp_y, tail_drain, 0.2)
+pae_low = tail_drain - 0.29
+for x in pads:
+    pad(x, pae_low)
+
+# preamplifier output resets, with PAE between them and the tail switch
+well_y = tail_top + 0.31
+reset_y = well_y + 0.36
+pae_y = reset_y - 0.30
+contacts, gates = row("p", outn - 0.15, reset_y, 0.3, [(0.34, True), 0.13, (1.46, True), 0.13, (0.34, True)])
+for gate in gates:
+    rect("poly", gate[0], pae_y, gate[1], reset_y)
+    pad(centre(gate), pae_y)
+hwire("m1", centre(gates[0]) - 0.13, centre(gates[1]) + 0.13, pae_y)
+for x in pads:
+    vwire("m1", x, pae_low, pae_y)
+    stack(x, pae_y)
+rect("m3", 0.0, pae_y - 0.1, WIDTH, pae_y + 0.1)
+label("PAE", 4, "m3", 0.0, pae_y - 0.1, 0.3, pae_y + 0.1)
+for x in (outn, MID, outp):
+    via1(x, reset_y + 0.15)
+    rect("m1", x - 0.16, reset_y - 0.01, x + 0.16, reset_y + 0.31)
+
+# preamplifier loads on VDDP, interleaved: ML1 MX1 MX2 ML2 ML2 MX2 MX1 ML1 between dummies to VDD
+load_finger, cross_finger = (0.26, 1.55), (0.26, 0.4)
+fingers_up = [load_finger, load_finger, cross_finger, cross_finger, load_finger,
+              load_finger, cross_finger, cross_finger, load_finger, load_finger]
+loads = [0.34]
+for part in fingers_up:
+    loads += [part, 0.38]
+loads[-1] = 0.34
+load_nets = ["VDD", "S", "N", "S", "P", "S", "P", "S", "N", "S", "VDD"]
+load_kinds = "blrlrrlrlb"
+load_y = reset_y + 0.55
+strips, rungs, load_top = stack_fingers("p", load_y, loads)
+side_pads(rungs, load_kinds, (outn, outp), 0.13)
+for (y, _), kind in zip(rungs, load_kinds):
+    if kind != "b":
+        x = outn if kind == "l" else outp
+        via1(x, y)
+        rect("m1", min(x, mirror(x)) - 0.42 if kind == "l" else x - 0.13, y - 0.08,
+             x + 0.13 if kind == "l" else x + 0.42, y + 0.08)
+for n, (y, net) in enumerate(zip(strips, load_nets)):
+    if net == "VDD":
+        hwire("m1", 1.60, WIDTH - 0.2, y)
+        vdd_lines.append(y)
+    elif net == "S":
+        via1(MID, y)
+    else:
+        x = outn if net == "N" else outp
+        # joined to the pad of the load finger beside it, on the same output
+        beside = rungs[n - 1][0] if load_kinds[n - 1] == ("l" if net == "N" else "r") and fingers_up[n - 1] == load_finger \
+            else rungs[n][0]
+        hwire("m1", min(x, MID) - 0.145, max(x, MID) + 0.145, y)
+        rect("m1", x - 0.145, min(y, beside), x + 0.145, max(y, beside))
+tie_dummies(rungs, load_kinds, strips, load_nets, (outn, outp), "VDD")
+outputs_high = max(y for (y, _), kind in zip(rungs, load_kinds) if kind == "l")
+vddp_rail = rail("nsd", "nsc", load_top + 0.40)
+label("VDDP", 8, "m1", 0.0, vddp_rail - 0.15, 0.3, vddp_rail + 0.15)
+vwire("m2", MID, reset_y + 0.15, vddp_rail, 0.2)
+via1(MID, vddp_rail)
+vddp_well_top = vddp_rail + 0.45
+rect("nwell", 0.0, well_y, WIDTH, vddp_well_top)
+
+# preamplifier outputs, from the latch's input pair to the loads
+for x in (outn, outp):
+    vwire("m2", x, inputs_low, outputs_high, 0.2)
 
 # RBL precharge
 
-precharge_y = vss_rail + 0.55
-contacts, gates = row("n", 7.0, precharge_y, 0.3, [END, 0.13, END])
-vwire("m1", contacts[0], vss_rail, precharge_y + 0.02)
+vss_rail = rail("psd", "psc", vddp_well_top + 0.24)
+vss_rails.append(vss_rail)
+well_y = vddp_well_top + 1.80
+inverter_y = vss_rail + 0.55
+contacts, gates = row("n", 7.0, inverter_y, 0.3, [END, 0.13, END])
+vwire("m1", contacts[0], vss_rail, inverter_y + 0.02)
 pre = contacts[1]
-pad_y = precharge_y + 0.55
-pmos_y = precharge_y + 1.0
+pmos_y = well_y + 0.31
+pre_n_low = (inverter_y + 0.3 + pmos_y) / 2
 row("p", 7.0, pmos_y, 0.6, [END, 0.13, END])
-bridge(gates[0], precharge_y + 0.3, pmos_y)
-pad(centre(gates[0]), pad_y, alone=True)
-stack(centre(gates[0]), pad_y)
-contacts, gates = row("p", 1.5, pmos_y, 1.0, [END, 0.13, C, 0.13, END])
-vdd_left, rbl, vdd_right = contacts
-for gate in gates:
-    pad(centre(gate), pad_y)
-    bridge(gate, pad_y, pmos_y)
-hwire("m1", 1.45, centre(gates[1]) + 0.13, pad_y)
-stack(1.60, pad_y)
-rect("m3", 0.0, pad_y - 0.1, WIDTH, pad_y + 0.1)
-label("PRE_N", 3, "m3", 0.0, pad_y - 0.1, 0.3, pad_y + 0.1)
+bridge(gates[0], inverter_y + 0.3, pmos_y)
+pad(centre(gates[0]), pre_n_low, alone=True)
+stack(centre(gates[0]), pre_n_low)
 
-release_y = pmos_y + 1.35
-contacts, gates = row("p", 1.915, release_y, 0.8, [END, 0.13, END])
-release_pad = centre(gates[0])
-hwire("m1", contacts[0] - 0.145, contacts[1] + 0.08, release_y + 0.4, 0.21)
-for x in (contacts[0], rbl):
-    via1(x, release_y + 0.4)
-via1(rbl, pmos_y + 0.5, m1="v")
-pad(release_pad, release_y + 1.10, alone=True)
-stack(release_pad, release_y + 1.10)
-vwire("m1", pre, precharge_y + 0.28, release_y + 1.10)
-stack(pre, release_y + 1.10)
-hwire("m3", release_pad, pre, release_y + 1.10, 0.2)
-vdd_rail = rail("nsd", "nsc", release_y + 1.50)
+# MP, then the charge-compensation device MD on RBL alone, sharing MP's drain
+precharge_x = 2.40
+strips, rungs, precharge_top = stack_fingers("p", pmos_y, [0.34, (0.13, 2.0), 0.38, (0.13, 0.8), 0.34],
+                                             x=precharge_x)
+vdd_strip, rbl_strip, rbl_top = strips
+mp_gate, md_gate = rungs[0][0], rungs[1][0]
+pad(3.70, mp_gate, alone=True)
+stack(3.70, mp_gate)
+rect("poly", precharge_x, md_gate - 0.065, 4.40, md_gate + 0.065)
+pad(4.25, md_gate, alone=True)
+stack(4.25, md_gate)
+rect("m3", 0.0, mp_gate - 0.1, WIDTH, mp_gate + 0.1)
+label("PRE_N", 3, "m3", 0.0, mp_gate - 0.1, 0.3, mp_gate + 0.1)
+vwire("m3", centre(gates[0]), pre_n_low, mp_gate, 0.2)
+vwire("m1", pre, inverter_y + 0.28, md_gate)
+stack(pre, md_gate)
+rect("m3", 4.25 - 0.145, md_gate - 0.1, pre + 0.145, md_gate + 0.1)
+vdd_rail = rail("nsd", "nsc", precharge_top + 0.40)
 vdd_rails.append(vdd_rail)
-for x in (vdd_left, vdd_right, 7.15):
-    vwire("m1", x, pmos_y + 0.58, vdd_rail)
+vwire("m1", 7.15, pmos_y + 0.58, vdd_rail)
+via1(1.70, vdd_strip)
 height = vdd_rail + 0.42
-rect("nwell", 0.0, precharge_y + 0.65, WIDTH, height)
+rect("nwell", 0.0, well_y, WIDTH, height)
 
 # RBL and VREF inputs
-vwire("m2", rbl, top - 0.30, release_y + 0.4, 0.2)
-vwire("m2", contacts[0], release_y + 0.4, height, 0.2)
-hwire("m2", rbl_via[0] - 0.1, rbl + 0.1, top - 0.30, 0.2)
-vwire("m2", rbl_via[0], rbl_via[1], top - 0.30, 0.2)
-label("RBL", 1, "m2", contacts[0] - 0.1, height - 0.3, contacts[0] + 0.1, height)
+rbl_jog = pmos_y - 0.40
+vwire("m2", 1.70, vdd_strip, vdd_rail, 0.2)
+via1(1.70, vdd_rail)
+vwire("m2", rbl_via[0], rbl_via[1], rbl_jog, 0.2)
+hwire("m2", rbl_via[0] - 0.1, precharge_x + 0.1, rbl_jog, 0.2)
+vwire("m2", precharge_x, rbl_jog, height, 0.2)
+for y in (rbl_strip, rbl_top):
+    via1(precharge_x, y)
+label("RBL", 1, "m2", precharge_x - 0.1, height - 0.3, precharge_x + 0.1, height)
 vwire("m2", vref_via[0], vref_via[1], height, 0.2)
 label("VREF", 2, "m2", vref_via[0] - 0.1, height - 0.3, vref_via[0] + 0.1, height)
 
@@ -467,7 +552,7 @@ rect("m2", 0.15, 0.0, 0.55, height)
 rect("m2", 9.45, 0.0, 9.85, height)
 for y in vss_rails:
     via1(0.35, y)
-for y in vdd_rails:
+for y in vdd_rails + vdd_lines:
     via1(9.65, y)
 label("VSS", 9, "m2", 0.15, 0.0, 0.55, 0.3)
 label("VDD", 7, "m2", 9.45, 0.0, 9.85, 0.3)
@@ -482,6 +567,7 @@ for name, index, layer, (x1, y1, x2, y2) in ports:
     lines += [f"box {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}", f"label {name} c {layer}", f"port make {index}"]
 lines += ["select top cell", "drc on", "drc check", "drc catchup",
           'puts "DRC [drc list count total]"',
+          "drc listall why",
           f"cd {OUT.resolve()}", "save sense_amp", "gds write sense_amp.gds", "quit -noprompt"]
 OUT.mkdir(parents=True, exist_ok=True)
 script = OUT / "sense_amp.tcl"

@@ -6,6 +6,7 @@ V {}
 S {}
 E {}
 T {preamplifier on its own supply pin, so the read energy can be split by block} -200 200 0 0 0.2 0.2 {}
+T {MDL1, MDL2: edge dummies of the preamplifier's loads, between VDDP and VDD with their gates on VDD} -200 240 0 0 0.2 0.2 {}
 T {preamplifier outputs: OUTP follows RBL, so RBL below VREF drives the latch's INP low and sets SDATA} -200 160 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -500 -200 0 0 {name=p1 lab=RBL}
 C {devices/ipin.sym} -500 -160 0 0 {name=p2 lab=VREF}
@@ -36,3 +37,13 @@ C {devices/lab_pin.sym} 120 40 0 0 {name=l13 lab=SAE}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l14 lab=SDATA}
 C {devices/lab_pin.sym} 280 20 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 280 40 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MDL1 l=0.26u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 270 0 0 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 220 330 0 0 {name=l23 lab=VDDP}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l24 lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MDL2 l=0.26u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 270 0 0 {name=l25 lab=VDD}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 320 330 0 0 {name=l27 lab=VDDP}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l28 lab=VDDP}
