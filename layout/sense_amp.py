@@ -175,22 +175,23 @@ def tie_dummies(rungs, kinds, strips, nets, pads, supply):
                 vwire("m1", x, min(y, near), max(y, near), 0.26)
 
 
-# The drawing is mirrored about x = MID: RBL, OUTN, DN, XR and RESET_N lie on the left, and VREF,
-# OUTP, DP, XS and SET_N on the right. Each pair of such nets takes mirrored routes, and a net
-# whose partner needs a longer wire gets a stub of the same metal.
+# The drawing is mirrored about x = MID: RBL, OUTN, DP, XS, SET_N and SDATA_N lie on the left, and
+# VREF, OUTP, DN, XR, RESET_N and SDATA on the right. The latch's input pair crosses over within
+# its fingers, gated from OUTP on the right and draining DP to the left. Each pair of such nets
+# takes mirrored routes, and a net whose partner needs a longer wire gets a stub of the same metal.
 
 # output set-reset latch
 
 vss_rails.append(rail("psd", "psc", 0.0))
 nand = [END, 0.13, N, 0.13, (1.2, True), 0.13, N, 0.13, END]
 contacts, gates = row("n", 2.89, 0.95, 0.6, nand)
-sdata, _, _, _, sdata_n = contacts
-set_gate, sdata_n_gate, sdata_gate, reset_gate = map(centre, gates)
+sdata_n, _, _, _, sdata = contacts
+reset_gate, sdata_gate, sdata_n_gate, set_gate = map(centre, gates)
 for gate in gates:
     bridge(gate, 1.55, 2.80)
 nand[2] = nand[6] = C
 contacts, _ = row("p", 2.89, 2.80, 0.6, nand)
-p_sdata, p_sdata_n = contacts[1], contacts[3]
+p_sdata_n, p_sdata = contacts[1], contacts[3]
 vdd_rail = rail("nsd", "nsc", 3.75)
 vdd_rails.append(vdd_rail)
 vwire("m1", MID, vss_rails[0], 1.0)
@@ -213,7 +214,7 @@ label("SDATA", 6, "m2", sdata - 0.1, 0.0, sdata + 0.1, 0.3)
 
 # latch second stage
 
-# MP4, the SAE inverter's PMOS in two halves around SAE_N, and MP1, all gated by one poly bar
+# MP1, the SAE inverter's PMOS in two halves around SAE_N, and MP4, all gated by one poly bar
 sae_row = [END, 0.13, (0.86, True), 0.13, (0.88, True), 0.13, (0.86, True), 0.13, END]
 contacts, gates = row("p", 2.89, 4.45, 0.5, sae_row)
 vdd_left, vdd_right = contacts[1], contacts[3]
@@ -230,7 +231,7 @@ sae_n_low = 4.70
 via1(MID, sae_n_low, m1="v")
 rect("m1", MID - 0.15, 4.47, MID + 0.15, 4.93)
 
-# MP3 and MP2, whose gates run on down to MN2 and MN1
+# MP2 and MP3, whose gates run on up to MN1 and MN2
 upper_y = 5.75
 _, upper = row("p", 2.89, upper_y, 1.0, [END, 0.13, (2.86, False), 0.13, END])
 for x in (vdd_left, vdd_right):
@@ -238,31 +239,45 @@ for x in (vdd_left, vdd_right):
     vwire("m1", x, 4.93, upper_y + 0.98)
 n_row_y = 7.65
 contacts, gates = row("n", 2.89, n_row_y, 1.0, [END, 0.13, N, 0.2, (1.06, True), 0.2, N, 0.13, END])
-reset_n, _, tail_n, _, set_n = contacts
-_, dn_gate, dp_gate, _ = map(centre, gates)
+set_n, _, tail_n, _, reset_n = contacts
+_, dp_gate, dn_gate, _ = map(centre, gates)
 for gate in upper:
     bridge(gate, upper_y + 1.0, n_row_y)
-for x in (reset_n, set_n):
+for x in (set_n, reset_n):
     vwire("m1", x, 4.47, n_row_y + 0.98)
 rect("nwell", 0.0, 2.2, WIDTH, 7.20)
 
-# cross-coupling, SET_N to the left column and RESET_N to the right one, both from the set-reset
-# latch's gates on metal2 of equal length
-cross_set, cross_reset = 7.00, 7.40
-hwire("m1", set_gate - 0.13, set_n + 0.08, cross_set)
-hwire("m1", reset_n - 0.08, reset_gate + 0.13, cross_reset)
-for x, y in ((set_gate, cross_set), (reset_gate, cross_reset)):
+# cross-coupling as a mirrored X: each drain runs along the N row to a step near the axis, then
+# along the P row to the far column, SET_N on metal1 and RESET_N crossing over it on metal3
+cross_low, cross_high = 7.00, 7.40
+step_left, step_right = both(4.55)
+hwire("m1", set_n - 0.08, step_left + 0.08, cross_high)
+vwire("m1", step_left, cross_low, cross_high)
+hwire("m1", step_left - 0.08, set_gate + 0.13, cross_low)
+# SET_N's step carries the same metal2 as RESET_N's via stack beside SAE_N
+via1(step_left, cross_high)
+rect("m2", step_left - 0.13, cross_high - 0.28, step_left + 0.13, cross_high + 0.28)
+hwire("m1", step_right - 0.145, reset_n + 0.08, cross_high)
+stack(step_right, cross_high, m3="v")
+vwire("m3", step_right, cross_low, cross_high, 0.2)
+hwire("m3", reset_gate - 0.145, step_right + 0.1, cross_low, 0.2)
+for x in (set_gate, reset_gate):
     pad(x, 0.70, via=True, alone=True)
-    vwire("m2", x, 0.70, cross_reset + 0.145, 0.2)
-    pad(x, y)
-    via1(x, y)
+    vwire("m2", x, 0.70, cross_low, 0.2)
+    pad(x, cross_low)
+via1(set_gate, cross_low)
+stack(reset_gate, cross_low)
+hwire("m1", reset_gate - 0.13, reset_gate + 0.35, cross_low)
 
 # DP and DN gates, then the clocked tail stacked with the SAE inverter's NMOS on a shared source
 dx_pad_y = n_row_y + 1.25
-for x in (dn_gate, dp_gate):
+# DP and DN leave their gates sideways at once, clear of SAE_N on the axis
+dp_track, dn_track = both(3.15)
+for x, track in ((dn_gate, dn_track), (dp_gate, dp_track)):
     rect("poly", x - 0.1, n_row_y + 1.0, x + 0.1, dx_pad_y)
     pad(x, dx_pad_y, via=True)
     rect("m1", x - 0.25, dx_pad_y - 0.1, x + 0.25, dx_pad_y + 0.1)
+    hwire("m2", min(x, track) - 0.1, max(x, track) + 0.1, dx_pad_y, 0.2)
 tail_y = dx_pad_y + 0.30
 strips, rungs, top = stack_fingers("n", tail_y, [0.34, (0.13, 2.0), [0.50, 0.42], (0.13, 0.5), 0.34])
 vwire("m1", tail_n, n_row_y + 0.98, strips[0])
@@ -289,7 +304,7 @@ for x in both(sae_feed):
 
 # DP and DN resets
 clear_y = vss_rail + 0.52
-contacts, gates = row("n", dn_gate - 0.15, clear_y, 0.3, [(0.34, True), 0.13, (0.62, True), 0.13, (0.34, True)])
+contacts, gates = row("n", dp_track - 0.15, clear_y, 0.3, [(0.34, True), 0.13, (3.06, True), 0.13, (0.34, True)])
 vwire("m1", MID, vss_rail, clear_y + 0.02)
 clear_pads = [centre(g) for g in gates]
 sae_n_high = clear_y + 0.60
@@ -298,19 +313,19 @@ for x in clear_pads:
 hwire("m1", clear_pads[0] - 0.13, clear_pads[1] + 0.13, sae_n_high)
 vwire("m2", MID, sae_n_low, sae_n_high, 0.2)
 stack(MID, sae_n_high, m3="v")
-dn_track, dp_track = both(3.45)
-jog_y = clear_y + 0.15
-for x, track in ((dn_gate, dn_track), (dp_gate, dp_track)):
-    vwire("m2", x, dx_pad_y, jog_y, 0.2)
-    via1(x, jog_y)
+# inside the latch's well DP and DN come in close to the pair, to keep its drains short
+dp_pair, dn_pair = both(3.95)
+for x, inner in ((dp_track, dp_pair), (dn_track, dn_pair)):
+    via1(x, clear_y + 0.15)
     rect("m1", x - 0.16, clear_y - 0.01, x + 0.16, clear_y + 0.31)
-    hwire("m2", min(x, track) - 0.1, max(x, track) + 0.1, jog_y, 0.2)
+    hwire("m2", min(x, inner) - 0.1, max(x, inner) + 0.1, clear_y + 0.15, 0.2)
 
 # input pair along y: VDD D DP A T B DN D VDD D DN B T A DP D VDD, A on INP (OUTP), B on INN (OUTN)
 outn, outp = both(3.95)
+latch_outn, latch_outp = both(2.0)
 pads = both(4.45)
 pair_y = sae_n_high + 0.45
-gap = 0.44
+gap = 0.38
 finger = (0.3, 0.6)
 pair = [0.34] + [finger, gap] * 7 + [finger, 0.34]
 strips, rungs, pair_top = stack_fingers("p", pair_y, pair)
@@ -319,27 +334,26 @@ kinds = "brlbblrb"
 side_pads(rungs, kinds, pads, 0.15)
 for (y, _), kind in zip(rungs, kinds):
     if kind == "r":
-        hwire("m1", pads[1], outp, y)
-        via1(outp, y)
+        hwire("m1", pads[1], latch_outp, y)
+        via1(latch_outp, y)
     if kind == "l":
-        hwire("m1", outn, pads[0], y)
-        via1(outn, y)
+        hwire("m1", latch_outn, pads[0], y)
+        via1(latch_outn, y)
 for y, net in zip(strips, nets):
     if net == "VDD":
         hwire("m1", 1.60, WIDTH - 0.2, y)
         vdd_lines.append(y)
     elif net == "T":
         via1(MID, y)
-    elif net == "DP":
-        hwire("m1", MID, dp_track + 0.145, y)
-        via1(dp_track, y)
     else:
-        hwire("m1", dn_track - 0.145, MID, y)
-        via1(dn_track, y)
+        track = dp_pair if net == "DP" else dn_pair
+        hwire("m1", min(track, MID - 0.23), max(track, MID + 0.23), y)
+        via1(track, y)
 tie_dummies(rungs, kinds, strips, nets, pads, "VDD")
 drains_top = max(y for y, net in zip(strips, nets) if net == "DP")
-for track in both(dn_track):
-    vwire("m2", track, jog_y, drains_top, 0.2)
+for track, inner in ((dp_track, dp_pair), (dn_track, dn_pair)):
+    vwire("m2", track, dx_pad_y, clear_y + 0.15, 0.2)
+    vwire("m2", inner, clear_y + 0.15, drains_top, 0.2)
 inputs_low = min(y for (y, _), kind in zip(rungs, kinds) if kind in "lr")
 
 # clocked tail and the SAE_N line to its gate
@@ -490,8 +504,11 @@ vddp_well_top = vddp_rail + 0.45
 rect("nwell", 0.0, well_y, WIDTH, vddp_well_top)
 
 # preamplifier outputs, from the latch's input pair to the loads
-for x in (outn, outp):
-    vwire("m2", x, inputs_low, outputs_high, 0.2)
+output_jog = latch_well_top - 0.2
+for x, low in ((outn, latch_outn), (outp, latch_outp)):
+    vwire("m2", low, inputs_low, output_jog, 0.2)
+    hwire("m2", min(x, low) - 0.1, max(x, low) + 0.1, output_jog, 0.2)
+    vwire("m2", x, output_jog, outputs_high, 0.2)
 
 # RBL precharge
 
