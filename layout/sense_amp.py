@@ -207,6 +207,7 @@ pad(sdata_n_gate, 1.80)
 pad(sdata_gate, 2.20)
 hwire("m1", sdata_n_gate, sdata_n, 1.80)
 hwire("m1", sdata, sdata_gate, 2.20)
+# SDATA_N carries a stub like SDATA's own metal2
 for x in (sdata, sdata_n):
     via1(x, 1.25, m1="v")
     vwire("m2", x, 0.0, 1.25, 0.2)
@@ -269,16 +270,16 @@ via1(set_gate, cross_low)
 stack(reset_gate, cross_low)
 hwire("m1", reset_gate - 0.13, reset_gate + 0.35, cross_low)
 
-# DP and DN gates, then the clocked tail stacked with the SAE inverter's NMOS on a shared source
-dx_pad_y = n_row_y + 1.25
 # DP and DN leave their gates sideways at once, clear of SAE_N on the axis
+gate_pad_y = n_row_y + 1.25
 dp_track, dn_track = both(3.15)
 for x, track in ((dn_gate, dn_track), (dp_gate, dp_track)):
-    rect("poly", x - 0.1, n_row_y + 1.0, x + 0.1, dx_pad_y)
-    pad(x, dx_pad_y, via=True)
-    rect("m1", x - 0.25, dx_pad_y - 0.1, x + 0.25, dx_pad_y + 0.1)
-    hwire("m2", min(x, track) - 0.1, max(x, track) + 0.1, dx_pad_y, 0.2)
-tail_y = dx_pad_y + 0.30
+    rect("poly", x - 0.1, n_row_y + 1.0, x + 0.1, gate_pad_y)
+    pad(x, gate_pad_y, via=True)
+    rect("m1", x - 0.25, gate_pad_y - 0.1, x + 0.25, gate_pad_y + 0.1)
+    hwire("m2", min(x, track) - 0.1, max(x, track) + 0.1, gate_pad_y, 0.2)
+# clocked tail stacked with the SAE inverter's NMOS on a shared source
+tail_y = gate_pad_y + 0.30
 strips, rungs, top = stack_fingers("n", tail_y, [0.34, (0.13, 2.0), [0.50, 0.42], (0.13, 0.5), 0.34])
 vwire("m1", tail_n, n_row_y + 0.98, strips[0])
 tail_gate, inverter_gate = rungs[0][0], rungs[1][0]
@@ -303,22 +304,22 @@ for x in both(sae_feed):
 # latch first stage
 
 # DP and DN resets
-clear_y = vss_rail + 0.52
-contacts, gates = row("n", dp_track - 0.15, clear_y, 0.3, [(0.34, True), 0.13, (3.06, True), 0.13, (0.34, True)])
-vwire("m1", MID, vss_rail, clear_y + 0.02)
-clear_pads = [centre(g) for g in gates]
-sae_n_high = clear_y + 0.60
-for x in clear_pads:
+drain_reset_y = vss_rail + 0.52
+contacts, gates = row("n", dp_track - 0.15, drain_reset_y, 0.3, [(0.34, True), 0.13, (3.06, True), 0.13, (0.34, True)])
+vwire("m1", MID, vss_rail, drain_reset_y + 0.02)
+drain_reset_pads = [centre(g) for g in gates]
+sae_n_high = drain_reset_y + 0.60
+for x in drain_reset_pads:
     pad(x, sae_n_high)
-hwire("m1", clear_pads[0] - 0.13, clear_pads[1] + 0.13, sae_n_high)
+hwire("m1", drain_reset_pads[0] - 0.13, drain_reset_pads[1] + 0.13, sae_n_high)
 vwire("m2", MID, sae_n_low, sae_n_high, 0.2)
 stack(MID, sae_n_high, m3="v")
 # inside the latch's well DP and DN come in close to the pair, to keep its drains short
 dp_pair, dn_pair = both(3.95)
 for x, inner in ((dp_track, dp_pair), (dn_track, dn_pair)):
-    via1(x, clear_y + 0.15)
-    rect("m1", x - 0.16, clear_y - 0.01, x + 0.16, clear_y + 0.31)
-    hwire("m2", min(x, inner) - 0.1, max(x, inner) + 0.1, clear_y + 0.15, 0.2)
+    via1(x, drain_reset_y + 0.15)
+    rect("m1", x - 0.16, drain_reset_y - 0.01, x + 0.16, drain_reset_y + 0.31)
+    hwire("m2", min(x, inner) - 0.1, max(x, inner) + 0.1, drain_reset_y + 0.15, 0.2)
 
 # input pair along y: VDD D DP A T B DN D VDD D DN B T A DP D VDD, A on INP (OUTP), B on INN (OUTN)
 outn, outp = both(3.95)
@@ -352,8 +353,8 @@ for y, net in zip(strips, nets):
 tie_dummies(rungs, kinds, strips, nets, pads, "VDD")
 drains_top = max(y for y, net in zip(strips, nets) if net == "DP")
 for track, inner in ((dp_track, dp_pair), (dn_track, dn_pair)):
-    vwire("m2", track, dx_pad_y, clear_y + 0.15, 0.2)
-    vwire("m2", inner, clear_y + 0.15, drains_top, 0.2)
+    vwire("m2", track, gate_pad_y, drain_reset_y + 0.15, 0.2)
+    vwire("m2", inner, drain_reset_y + 0.15, drains_top, 0.2)
 inputs_low = min(y for (y, _), kind in zip(rungs, kinds) if kind in "lr")
 
 # clocked tail and the SAE_N line to its gate
@@ -373,7 +374,7 @@ vdd_rails.append(vdd_rail)
 for x in (4.0, MID, 6.0):
     vwire("m1", x, strips[1], vdd_rail)
 latch_well_top = vdd_rail + 0.45
-rect("nwell", 0.0, clear_y + 0.65, WIDTH, latch_well_top)
+rect("nwell", 0.0, drain_reset_y + 0.65, WIDTH, latch_well_top)
 
 # preamplifier input pair, fingers across the cell:
 # VSS D T A N A T B P B T B P B T A N A T D VSS, A on RBL and B on VREF
@@ -479,8 +480,8 @@ for (y, _), kind in zip(rungs, load_kinds):
     if kind != "b":
         x = outn if kind == "l" else outp
         via1(x, y)
-        rect("m1", min(x, mirror(x)) - 0.42 if kind == "l" else x - 0.13, y - 0.08,
-             x + 0.13 if kind == "l" else x + 0.42, y + 0.08)
+        x1, x2 = (x - 0.42, x + 0.13) if kind == "l" else (x - 0.13, x + 0.42)
+        rect("m1", x1, y - 0.08, x2, y + 0.08)
 for n, (y, net) in enumerate(zip(strips, load_nets)):
     if net == "VDD":
         hwire("m1", 1.60, WIDTH - 0.2, y)
@@ -488,10 +489,9 @@ for n, (y, net) in enumerate(zip(strips, load_nets)):
     elif net == "S":
         via1(MID, y)
     else:
-        x = outn if net == "N" else outp
+        x, side = (outn, "l") if net == "N" else (outp, "r")
         # joined to the pad of the load finger beside it, on the same output
-        beside = rungs[n - 1][0] if load_kinds[n - 1] == ("l" if net == "N" else "r") and fingers_up[n - 1] == load_finger \
-            else rungs[n][0]
+        beside = next(rungs[i][0] for i in (n - 1, n) if load_kinds[i] == side and fingers_up[i] == load_finger)
         hwire("m1", min(x, MID) - 0.145, max(x, MID) + 0.145, y)
         rect("m1", x - 0.145, min(y, beside), x + 0.145, max(y, beside))
 tie_dummies(rungs, load_kinds, strips, load_nets, (outn, outp), "VDD")
@@ -584,7 +584,6 @@ for name, index, layer, (x1, y1, x2, y2) in ports:
     lines += [f"box {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}", f"label {name} c {layer}", f"port make {index}"]
 lines += ["select top cell", "drc on", "drc check", "drc catchup",
           'puts "DRC [drc list count total]"',
-          "drc listall why",
           f"cd {OUT.resolve()}", "save sense_amp", "gds write sense_amp.gds", "quit -noprompt"]
 OUT.mkdir(parents=True, exist_ok=True)
 script = OUT / "sense_amp.tcl"
