@@ -231,12 +231,14 @@ latch as load. The schematic showed no hysteresis at any corner (below 1e-8 mV) 
 
 Sense amplifier layout
 ----------------------
-The sense amplifier is drawn by layout/sense_amp.py, 10 um wide and about 43 um tall. The gain
+The sense amplifier is drawn by layout/sense_amp.py, 10 um wide and 42.11 um tall. The gain
 cell is not drawn yet; at an estimated 16 um^2 its column pitch is taken as 5 um, so the sense
 amplifier spans two columns and the sixteen sit in two tiers of eight. The timer's lines to the
 sense amplifiers then run the array's width twice, and their wire estimate in make_analog.py was
 raised from 12 to 24 fF. The schematics carried no wiring estimate inside the sense amplifier, so
 none was removed; the bitline's 6.4 fF in column.spice lies outside it and stays.
+
+The first drawing, for the sizes before the resize, met these problems:
 
 - The first drawing shorted PAE to both preamplifier outputs, because the reset gates' poly contacts
   overlapped the poly of the cross-coupled row above them. The rows above were moved up 0.25 um.
@@ -692,3 +694,89 @@ SDATA starting low gives the larger offset at every corner, from -2.75 to -3.96 
 -2.25 to -2.71 mV on the schematic. The layout moves it by a further -0.3 (ss_cold) to -1.7 mV
 (ff_hot). One corner takes about 37 s extracted and 25 s on the schematic (26 simulations), with
 two corners run at a time.
+
+Sense amplifier redrawn for the resized schematic
+-------------------------------------------------
+The drawing follows the resized schematic with one finger per schematic instance of each pair. The
+preamplifier's input pair is eight 7.5 um fingers across the cell, A A B B B B A A between two
+dummies. The loads and the cross-coupled quarter share one stack, ML1 MX1 MX2 ML2 ML2 MX2 MX1 ML1
+between two dummies, whose load fingers are 1.55 um wide and cross-coupled ones 0.4 um on stepped
+diffusion. The latch's first-stage pair is drawn D A B D D B A D along y, one 0.6 um finger an
+instance. The cell is 10 x 42.11 um, and its extracted netlist holds 58 devices against 66 for the
+previous drawing (sense_amp.wiring_fF 54.2 fF).
+
+The drawing is mirrored about the cell's axis. OUTN, DP, XS, SET_N and SDATA_N lie on the left and
+their partners on the right. The SAE inverter sits on the axis, with MNI stacked on the clocked tail
+MT2 and MPI as two halves between MP1 and MP4, and SAE_N runs up the axis. The latch pair crosses
+over within its fingers: the A fingers are gated from OUTP on the right and drain DP to the left, so
+no DP wire runs beside an OUTP wire. SET_N and RESET_N cross as a mirrored X. Each runs along the N
+row to a step near the axis and back along the P row to the far gate column, RESET_N crossing over on
+metal3, and SET_N's step carries a metal2 stub like RESET_N's via stack beside SAE_N.
+
+Every dummy has its outer diffusion and its gate on a supply, so none has source and drain on one
+net. The input pair's dummies lie between TAIL and VSS, the latch pair's between DP or DN and VDD,
+and the loads' between VDDP and VDD, because VDDP is the loads' own source. The schematics carry
+them (MD1 and MD2 in sa_preamp, MD1 to MD4 in sa_latch, MDL1 and MDL2 in sense_amp), and every ng
+equals the fingers drawn. The precharge's charge-compensation device MD has RBL on both sides by
+design, so Magic still gives it RBL's metal as its source junction (as = 0.87 pm^2, ps = 11.6 um).
+
+The wiring on DP and DN sets the latch's decision time. The first redraw ran DP and DN up beside
+SAE_N on the axis and beside the preamplifier's outputs, and decided in 1.06 ns at tt against 0.68
+ns on the schematic then. In direct ngspice runs of the bench's netlist at tt, deleting DP's and
+DN's wiring capacitors gave 0.64 ns, and their coupling to OUTP and OUTN was worth 0.12 ns. Once DP
+and DN had been moved apart from the outputs, their coupling to SAE_N was worth another 0.12 ns. DP
+and DN now leave their gates sideways, climb 1.85 um off the axis and come in to 1.05 um inside the
+latch's well. With the crossing pair this took DP from 2.94 to 2.25 fF and the decision at tt to
+0.93 ns. At ss_cold, deleting DP's and DN's capacitors to the supplies from the present netlist
+still saves 0.16 ns (1.45 to 1.29 ns). Those capacitors lie along the climb from MN3's gate past the
+clocked tail and along the pair, which this floorplan fixes.
+
+The drawn wiring adds no offset of its own. Averaging every wiring capacitor of the extracted netlist
+with its mirror image moved sa_offset_nominal by less than one bisection step at tt and by 0.04 mV
+at ff_hot, and deleting DP's and DN's wiring moved it from -0.88 to -0.92 mV at tt. The offset that
+remains depends on the output latch's state, as on the schematic (SDATA starting low gives the
+larger one at every corner), and the bench's inputs are unequal (RBL through 5 kohm, VREF from its
+decoupling).
+
+Figures of signoff sim on sa_decision, kickback and sa_offset_nominal at the five locked corners
+(extracted sense amplifier, and its schematic with the dummies and finger counts above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - decision, extracted / schematic
+     - preamplifier gain, extracted / schematic
+     - kickback, extracted / schematic
+     - systematic offset, extracted / schematic
+   * - tt
+     - 0.93 / 0.78 ns
+     - 2.67 / 2.67
+     - 2.22 / 5.27 mV
+     - -0.88 / -1.50 mV
+   * - ss_cold
+     - 1.46 / 1.21 ns
+     - 2.78 / 2.79
+     - 4.16 / 8.99 mV
+     - -0.84 / -1.46 mV
+   * - ff_hot
+     - 0.69 / 0.59 ns
+     - 2.54 / 2.54
+     - 5.12 / 5.27 mV
+     - -1.00 / -1.70 mV
+   * - sf_cold
+     - 1.20 / 1.00 ns
+     - 2.81 / 2.81
+     - 2.73 / 5.69 mV
+     - -0.76 / -1.31 mV
+   * - fs_hot
+     - 1.21 / 1.02 ns
+     - 2.12 / 2.13
+     - 2.07 / 5.89 mV
+     - -0.92 / -1.66 mV
+
+The decision time at ss_cold and the offset at ff_hot lie within 0.05 ns and one bisection step of
+their aims (1.5 ns and 1 mV). In the planted fault fault_preamp_load, sa_decision prints a gain of
+-2.12 at fs_hot, but the inverted decisions leave SDATA without the falling edge that the deck
+times in its third cycle, so signoff shows the deck's rows as not measured. The schematic gives the
+same, and the bench has not changed since the fault was planted.

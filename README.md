@@ -141,7 +141,8 @@ signoff/sense_amp.toml hold:
 | sense amplifier decision on its own extracted netlist (at most 1.5 ns) | sa_decision (sense_amp.toml) | 0.67 to 1.45 ns (ss_cold) |
 | LU.b, wide-metal spacing, unlabelled ports on the drawn GDS (0 each) | kit_rules (sense_amp.toml) | 0, 0, 0 |
 
-The sense amplifier is 10 x 42.56 um. signoff/sense_amp.toml passes DRC (the kit's KLayout deck)
+The sense amplifier was redrawn after that run for its resized schematic and is now 10 x 42.11 um;
+the design notes give its figures. signoff/sense_amp.toml passes DRC (the kit's KLayout deck)
 and LVS on it. The read energy is above the 8 pJ aimed at; the design notes give the attempts, and
 the resizing that met the gain and decision rows on the extracted netlist raised it from 8.50 to
 9.52 pJ. Every open item, with its reason, is in signoff/pending.
