@@ -10,7 +10,7 @@ T {MPI ng=2: drawn as two halves around SAE_N, on the axis between MP4 and MP1} 
 T {first stage: PMOS pair at VDD less a load's VGS, mirrors the preamp loads, two instances a side for ABBA} -400 -340 0 0 0.2 0.2 {}
 T {0.36 um^2 a side, l=0.3u for the extracted DP and DN wiring: about 3.7 mV sigma scaled by area, 1.5 mV at the input. Kept small because} -400 -320 0 0 0.2 0.2 {}
 T {its channel charge and overlap kick OUTN, and RBL with it, when TAILP and DN step at SAE} -400 -300 0 0 0.2 0.2 {}
-T {drawn D A B D D B A D along y. MD1 to MD4: those dummies, each between its drain and VDD with its gate on VDD} -400 -280 0 0 0.2 0.2 {}
+T {drawn D A B D D B A D along y. MD1 to MD4: those dummies, each between its drain and VDD with its gate on VDD} -400 -500 0 0 0.2 0.2 {}
 T {resets hold DP and DN low while SAE is low, minimum size to keep DP and DN light} -400 60 0 0 0.2 0.2 {}
 T {second stage: cross-coupled inverters, DP and DN gate NMOS (l=0.2u for area) in series with the latch NMOS,} 300 -340 0 0 0.2 0.2 {}
 T {so no input device fights the latch once DP and DN both reach VDD} 300 -320 0 0 0.2 0.2 {}
@@ -152,23 +152,23 @@ C {devices/lab_pin.sym} 670 510 0 0 {name=l101 lab=XQR}
 C {devices/lab_pin.sym} 630 540 0 0 {name=l102 lab=SDATA}
 C {devices/lab_pin.sym} 670 570 0 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 670 540 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=MD1 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -170 0 0 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} -20 -140 0 0 {name=l106 lab=VDD}
-C {devices/lab_pin.sym} 20 -110 0 0 {name=l107 lab=DP}
-C {devices/lab_pin.sym} 20 -140 0 0 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -140 0 0 {name=MD2 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 -170 0 0 {name=l109 lab=VDD}
-C {devices/lab_pin.sym} 80 -140 0 0 {name=l110 lab=VDD}
-C {devices/lab_pin.sym} 120 -110 0 0 {name=l111 lab=DP}
-C {devices/lab_pin.sym} 120 -140 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -140 0 0 {name=MD3 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -170 0 0 {name=l113 lab=VDD}
-C {devices/lab_pin.sym} 180 -140 0 0 {name=l114 lab=VDD}
-C {devices/lab_pin.sym} 220 -110 0 0 {name=l115 lab=DN}
-C {devices/lab_pin.sym} 220 -140 0 0 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -140 0 0 {name=MD4 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -170 0 0 {name=l117 lab=VDD}
-C {devices/lab_pin.sym} 280 -140 0 0 {name=l118 lab=VDD}
-C {devices/lab_pin.sym} 320 -110 0 0 {name=l119 lab=DN}
-C {devices/lab_pin.sym} 320 -140 0 0 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -440 0 0 {name=MD1 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -380 -470 0 0 {name=l105 lab=VDD}
+C {devices/lab_pin.sym} -420 -440 0 0 {name=l106 lab=VDD}
+C {devices/lab_pin.sym} -380 -410 0 0 {name=l107 lab=DP}
+C {devices/lab_pin.sym} -380 -440 0 0 {name=l108 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -440 0 0 {name=MD2 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 -470 0 0 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} -320 -440 0 0 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} -280 -410 0 0 {name=l111 lab=DP}
+C {devices/lab_pin.sym} -280 -440 0 0 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -440 0 0 {name=MD3 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -180 -470 0 0 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} -220 -440 0 0 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} -180 -410 0 0 {name=l115 lab=DN}
+C {devices/lab_pin.sym} -180 -440 0 0 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -440 0 0 {name=MD4 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -80 -470 0 0 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} -120 -440 0 0 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} -80 -410 0 0 {name=l119 lab=DN}
+C {devices/lab_pin.sym} -80 -440 0 0 {name=l120 lab=VDD}
