@@ -729,7 +729,7 @@ and DN now leave their gates sideways, climb 1.85 um off the axis and come in to
 latch's well. With the crossing pair this took DP from 2.94 to 2.25 fF and the decision at tt to
 0.93 ns. At ss_cold, deleting DP's and DN's capacitors to the supplies from the present netlist
 still saves 0.16 ns (1.45 to 1.29 ns). Those capacitors lie along the climb from MN3's gate past the
-clocked tail and along the pair, which this floorplan fixes.
+clocked tail and along the pair, whose length the floorplan sets.
 
 The drawn wiring adds no offset of its own. Averaging every wiring capacitor of the extracted netlist
 with its mirror image moved sa_offset_nominal by less than one bisection step at tt and by 0.04 mV
