@@ -46,7 +46,7 @@ def rig():
         "vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)",
         "rclk clk_src clk_in 100",
         "xin_clk clk clk_in vdd_pin 0 sg13g2_buf_4",
-        "vrst rst_src 0 pwl(0 0 50n 0 50.2n {vdd})",
+        "vrst rst_src 0 pwl(0 0 20n 0 20.2n {vdd})",
         "rrst rst_src rst_in 100",
         "xin_rst rst_n rst_in vdd_pin 0 sg13g2_buf_1",
         "",

@@ -243,14 +243,19 @@ The first drawing, for the sizes before the resize, met these problems:
 - The first drawing shorted PAE to both preamplifier outputs, because the reset gates' poly contacts
   overlapped the poly of the cross-coupled row above them. The rows above were moved up 0.25 um.
 - The edge dummies of the latch's first-stage pair first sat on DP at both ends, since both outer
-  strips of the A B B A order were DP. The extraction gave one dummy the whole strip's diffusion
-  (1.56 um^2), so DP carried several fF more than DN, and sa_decision on the extracted netlist no
-  longer read a one at 20 mV (it needed about 50 mV).
+  strips of the A B B A order were DP. The extraction gave one dummy, whose source and drain were
+  both DP, a source junction of 1.56 um^2. That area is DP's Metal1, not diffusion: Magic's
+  extraction as signoff runs it gives such a device its net's whole Metal1 area and perimeter as a
+  junction (Extraction of devices with source and drain on one net). DP then carried several fF
+  more than DN, and sa_decision on the extracted netlist no longer read a one at 20 mV (it needed
+  about 50 mV).
 
 Kit deck and wide metal
 -----------------------
-The kit's KLayout deck does not flag two facing wide lines closer than the wide-metal space: two
-0.4 um Metal2 lines 0.2 um apart over a long run pass it. measure/kit_rules.py measures LU.b and the
+The kit's KLayout deck does not flag two facing wide lines closer than the wide-metal space. Two
+0.4 um Metal2 lines 0.22 um apart over a 5 um run pass the kit's run_drc.py, although the space
+beside a line wider than 0.39 um is 0.24 um there. The same lines 0.20 um apart are flagged, as M2.b,
+the plain minimum space. measure/kit_rules.py measures LU.b and the
 wide-metal spacing on the drawn GDS by its own geometry. It departs from the deck's own LU.b check,
 which counts an N+ area only when all of it lies beyond 20 um, and counts an area if any part does.
 
@@ -694,6 +699,128 @@ SDATA starting low gives the larger offset at every corner, from -2.75 to -3.96 
 -2.25 to -2.71 mV on the schematic. The layout moves it by a further -0.3 (ss_cold) to -1.7 mV
 (ff_hot). One corner takes about 37 s extracted and 25 s on the schematic (26 simulations), with
 two corners run at a time.
+
+Extraction of devices with source and drain on one net
+------------------------------------------------------
+In the netlist that signoff extracts from the drawn sense amplifier, a device whose source and drain
+lie on one net gets that net's whole Metal1 area and perimeter as its source junction. In the
+drawing of commit b5b6ed8 (signoff sim of macro_bounce at ff_hot, its netlists/sense_amp.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - net
+     - extracted as, ps
+     - drawn diffusion
+   * - input pair's end dummy
+     - TAIL
+     - 13.8 pm^2, 174 um (about 18 fF at zero bias)
+     - 2.55 pm^2, 15.7 um
+   * - latch pair's end dummy
+     - TAILP
+     - 2.75 pm^2, 30.4 um (about 3 fF)
+     - 0.10 pm^2, 1.28 um
+   * - precharge's charge-compensation device MD
+     - RBL
+     - 1.93 pm^2, 24.3 um (about 2.4 fF)
+     - 0.44 pm^2, 2.7 um
+
+signoff/pending carries this as extraction_junctions. As the own check, the same netlist with those
+three junctions set to the drawn diffusion was simulated in place of signoff's extraction (a
+configuration of the same benches with the cell's extracted key, not committed), at the five locked
+corners, beside signoff's own extraction of the same layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - signoff's extraction
+     - drawn junctions
+   * - kickback
+     - 2.04 to 5.37 mV (ff_hot)
+     - 2.75 to 6.35 mV (ff_hot)
+   * - preamplifier gain
+     - 2.02 (fs_hot) to 2.91 (ss_cold)
+     - 2.00 (fs_hot) to 2.88 (ss_cold)
+   * - decision at 20 mV
+     - 0.67 to 1.45 ns (ss_cold)
+     - 0.67 to 1.44 ns (ss_cold)
+   * - hysteresis
+     - below 3e-5 mV
+     - below 3e-5 mV
+
+The 18 fF on TAIL had damped the kick that reaches RBL through the input pair by about 1 mV. The
+redrawn sense amplifier ties every dummy to a supply, so only MD still has source and drain on one
+net, and its extracted junction (0.87 pm^2 and 11.6 um against 0.44 pm^2 and 2.7 um drawn) adds
+about 1 fF to RBL.
+
+Lighter input pair and shorter lead
+-----------------------------------
+The read of 16'hFFFF after 16'h0000 missed the 10 pJ limit (10.69 pJ, Read energy), and two of its
+terms came from the preamplifier's input pair, 60 um a side at l = 0.13 um and about 96 fF on each
+bitline: the tails ran through the 4 ns lead that the pair's turn-on needed under the precharge,
+and the restore recharged the pair's gate with every bitline that fell. The pair was halved to
+30 um a side, four 7.5 um instances a side. Every figure in this entry comes from signoff sim runs
+of scratch copies on the schematic sense amplifier, at the five corners unless a corner is named.
+
+With only the pair halved, the gain was 2.06 (fs_hot) to 2.63 and the decision 1.10 ns at ss_cold,
+but the kickback at ff_hot rose from 7.3 to 11.0 mV (tt 5.1 to 8.0 mV). Saving the inner nodes at
+ff_hot showed where: about 4 mV of the turn-on still settling after the release, and 7.2 mV (4.5
+before) when SAE fires. At SAE the latch's first-stage tail TAILP steps from about the lower
+preamplifier output plus a PMOS threshold to VDD, which lifts both outputs through the latch pair's
+gate capacitance. For a stored zero the bitline-side input device is in triode, its drain within
+10 mV of its source, so RBL follows that node through the pair's whole gate, and the lighter pair
+left the outputs with less capacitance of their own. The latch pair at 0.9/0.3 um a side gave 9.3
+mV and a decision of 1.23 ns at ss_cold, at 0.6/0.3 um 7.6 mV and 1.53 ns, and at 0.9/0.2 um 8.6 mV
+and 1.18 ns. The release chain at l = 1.1 um (a lead of 2.2 ns at tt instead of 4.0) with the replica
+at 10.5 x 10.5 um brought the last of these to 6.6 mV and a read of 16'hAAAA to 7.27 pJ, but the
+offset sigma rose to 4.82 to 5.38 mV, over the 5 mV limit.
+
+Bisecting the offset at tt with a 1 mV shift on the gate of one device of each matched group, with
+no mismatch, gave each group's input-referred share. With the pair halved and the latch as before:
+input pair 2.78 mV, latch pair 1.92, loads 1.39, second-stage inputs 0.90, cross-coupled quarter
+0.76, the rest 0.3 or less, 3.85 mV in root sum against 4.39 to 4.72 mV from the 30 seeds. The
+smaller latch pair had raised both its own share and that of the second stage. The latch pair was
+therefore kept at 1.2/0.3 um a side, and two shares were cut instead: the loads at l = 0.26 um
+(their share 1.08 mV, and their lower output common mode gives the latch pair more drive) and the
+second-stage inputs at l = 0.2 um (0.72 mV). With the shorter lead this design gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - preamplifier gain
+     - 1.99 to 2.84
+     - 2.15 (fs_hot) to 2.87 (ss_cold)
+   * - decision at 20 mV
+     - 0.55 to 1.07 ns
+     - 0.52 to 1.06 ns
+   * - kickback
+     - 2.8 to 7.3 mV
+     - 3.6 to 8.4 mV (ff_hot)
+   * - offset sigma, 30 seeds
+     - 3.36 to 3.93 mV
+     - 4.10 to 4.41 mV (fs_hot)
+   * - read of 16'hFFFF after 16'h0000, tt
+     -
+     - 8.14 pJ (tails 3.85, restore 1.87 pJ)
+   * - read of 16'hAAAA, tt
+     - 9.30 pJ
+     - 7.29 pJ
+
+Two wider pairs were tried with the same loads. At 36 um a side with the release chain at
+l = 1.2 um the kickback was 3.5 to 7.7 mV (ss_cold), the gain 2.09 to 2.95, the offset sigma at
+fs_hot 4.26 mV and the read of 16'hFFFF 8.63 pJ. At 40 um a side with the chain at l = 1.3 um the
+gain at ss_cold rose to 3.01, over preamp_gain_high, for an offset sigma of 4.21 mV at fs_hot and
+9.05 pJ. A pair of 40 um with the chain at l = 1.1 um had kicked 16.7 mV at ss_cold, where the
+heavier turn-on had not settled. The 30 um pair was kept.
+
+The 30 seeds put the offset sigma at 4.41 mV at fs_hot, and a sigma from 30 seeds has a standard
+error of about 13%. The same bench with 100 seeds at fs_hot (signoff sim with --samples 100 on the
+schematic) gave 3.99 mV, so the sigma itself sits about 20% under the 5 mV limit.
 
 Sense amplifier redrawn for the resized schematic
 -------------------------------------------------

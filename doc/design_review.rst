@@ -4,7 +4,8 @@ Design review
 The plan was checked against the specification before design work (DR1 to DR12). The landed
 macro's netlists and its read at ss_cold were reviewed later (DR13 to DR17), and each change to the
 read timer's and the sequencer's timing was reviewed before it was built, by a reviewer who had
-only the specification, the architecture and a page on the change (DR18 onwards). Each finding is
+only the specification, the architecture and a page on the change (DR18 to DR25, and DR31 to
+DR36 for the lighter input). A review of main at commit b5b6ed8 gave DR26 to DR30. Each finding is
 a failing case with its severity, the change that answers it and the run that covers it. Runs not
 built yet are named with the part that will bring them and stand in signoff/pending.
 
@@ -153,7 +154,8 @@ built yet are named with the part that will bring them and stand in signoff/pend
      - row preamp_stability (locked, at every corner)
    * - DR17
      - The clean-clone CI run took 29.7 minutes on 8 cores and 221 CPU minutes, with the layout,
-       the model and the flow still to come, against 40 minutes.
+       the model and the flow still to come, against the 30 minutes that the specification aims
+       at.
      - major
      - The README keeps a table of CPU time per bench, and .ci/run is timed on a clean clone after
        each change to the benches.
@@ -230,3 +232,86 @@ built yet are named with the part that will bring them and stand in signoff/pend
      - Not built, with DR24. A later hold chain whose slow edges track the PMOS first stage is an
        option.
      - make sweep-bounce
+   * - DR26
+     - read_energy read 16'hAAAA, so only half the bitlines fell and were restored. A read of
+       16'hFFFF after 16'h0000, in which every bitline falls and every output latch flips, used
+       10.69 pJ at tt (extracted), over the 10 pJ limit.
+     - blocker
+     - read_energy reads the costliest word and prints 16'hAAAA beside it. The input pair was
+       halved to 30 um a side, which halves its gate on RBL, and the timer's lead of PAE over the
+       release was cut from about 4 to 2.2 ns at tt (design notes, Lighter input pair and shorter
+       lead).
+     - row read_energy (locked, tt, extracted)
+   * - DR27
+     - With no mismatch the extracted sense amplifier bisected to -3.50 mV at tt and its schematic
+       to -2.43 mV. About 1.5 mV came from the drawing: the SAE inverter on the left with SAE_N
+       over the DP half only, unequal DP and DN, OUTP and OUTN wiring, and loads with no dummies.
+     - major
+     - The sense amplifier was redrawn mirrored about its axis, with the SAE driver on the axis and
+       the loads interleaved between dummies. sa_offset_nominal bisects the offset from either start
+       of the output latch, and the datasheet states the 30-seed mean with its standard error.
+     - row systematic_offset (project, every corner, extracted)
+   * - DR28
+     - signoff's extraction gave each device with source and drain on one net that net's Metal1 as
+       its source junction (18 fF on TAIL, 3 fF on TAILP, 2.4 fF on RBL), and the schematics' finger
+       counts differed from the drawing, which LVS does not see.
+     - major
+     - Every dummy is tied to a supply, so only the precharge's compensation device keeps the
+       defect. The schematics carry the drawn finger counts and the dummies. The own check reran
+       three benches with drawn junctions.
+     - pending extraction_junctions; design notes, Extraction of devices with source and drain on
+       one net
+   * - DR29
+     - The specification aims CI at 30 minutes, and every clean-clone run so far took 37.6 to 42.9
+       minutes. The longest run, macro_bounce at ff_hot, took 35 minutes, and the summed runs 243
+       CPU minutes, so packing alone cannot reach 30 minutes on 8 cores.
+     - major
+     - Fewer extracted devices in the sense amplifier (58 against 66), a shorter reset at the start
+       of the macro runs, and shorter column reads from the lighter bitline. The README states the
+       summed CPU minutes and the longest run of each clean-clone run against 30 minutes.
+     - the README's CPU table; pending ci_time while the aim is missed
+   * - DR30
+     - The pending row on the kit's wide-metal check gave a wrong example: two 0.4 um Metal2 lines
+       0.2 um apart are flagged by the kit's deck, as M2.b.
+     - minor
+     - The row starts with 'tool:' and gives the case that passes the deck although the wide-metal
+       space applies (0.22 um).
+     - measure/kit_rules.py (row wide_metal_spacing in signoff/sense_amp.toml)
+   * - DR31
+     - The halved input pair raised the offset sigma to 4.10 to 4.41 mV (30 seeds), over the
+       architecture's 3.5 mV design target, and a 30-seed sigma has a standard error of about 13%.
+     - major
+     - A run of 100 seeds at fs_hot gave 3.99 mV. Keeping the pair's area with a narrower, longer
+       pair, as proposed, lowers the gain at fs_hot below 2 (1.91 already at l = 0.16 um), and a
+       wider pair bought little (4.26 mV at 36 um, 4.21 mV at 40 um, with more energy).
+     - row offset_sigma (locked, 30 seeds, every corner, extracted)
+   * - DR32
+     - The kickback at ff_hot was 8.4 mV on the schematic, with the layout's wiring still to come.
+     - major
+     - The kickback is judged on the redrawn, extracted sense amplifier at every corner.
+     - row kickback (locked, every corner, extracted)
+   * - DR33
+     - The proposed page gave the read energy of 16'hAAAA, not of the costliest word.
+     - minor
+     - 16'hFFFF after 16'h0000 took 8.14 pJ at tt on the schematic.
+     - row read_energy
+   * - DR34
+     - An input pair drawn A B B A A B B A with shared sources gives A three drain strips and B two,
+       which turns TAILP's common step at SAE into a differential error.
+     - minor
+     - The pair is drawn A A B B B B A A, so each side has two inner drain strips. The extracted
+       systematic offset is judged by its own row.
+     - row systematic_offset
+   * - DR35
+     - SDATA settles 1.74 ns before SAE falls at ff_hot, 0 C, against 1.5 ns, on the schematic, and
+       the redrawn DP and DN wiring slows the latch.
+     - minor
+     - read_margin is judged on the extracted sense amplifier at every corner and both temperatures.
+     - row read_margin_strobe
+   * - DR36
+     - The gain was shown only at vdd - 0.05 V, and the turn-on at ss_cold and 1.03 V, the weak
+       one and the bounce edges were not shown after the change.
+     - minor
+     - read_access prints the VREF dip at every corner; the crossings, sweep-bounce and hold-bounce
+       run outside CI and are recorded when run.
+     - rows kickback and bounce_bit_errors; make crossings, make sweep-bounce, make hold-bounce
