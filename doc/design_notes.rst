@@ -658,8 +658,9 @@ Systematic offset
 The 30 seeds of sa_offset leave a standard error of about 0.6 mV on their mean, too coarse for the
 offset of the drawn sense amplifier itself. sa_offset_nominal bisects the offset with the nominal
 models over -40 to +40 mV in 11 steps (a final interval of 0.04 mV), once with SDATA starting low
-and once starting high, and prints the one farther from zero as systematic_offset_mv. It has no row
-yet and is not run in CI. On commit d1fe79d, at the five locked corners (figures in mV):
+and once starting high, and prints the one farther from zero as systematic_offset_mv, which the
+project's row systematic_offset holds to 1 mV. On commit d1fe79d, before the sense amplifier was
+resized and redrawn, at the five locked corners (figures in mV):
 
 .. list-table::
    :header-rows: 1
