@@ -85,7 +85,7 @@ def classify(output):
     raise SimulationError(f"undecided: SDATA at {sdata:.3f} V with the supply at {supply:.3f} V")
 
 
-def run_ngspice(deck, workdir, timeout=120):
+def run_ngspice(deck, workdir, timeout=600):
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True,
                                 text=True, timeout=timeout)
