@@ -216,8 +216,13 @@ of about 96 fF each draw their charge from VREF when the preamplifiers turn on a
 move. The read budget carries the dip on both sides. Cutting it needs a smaller input pair (see the
 read energy entry) or more area.
 
+With the input pair halved (Lighter input pair and shorter lead) the same decoupling gave a dip of
+7.0 to 15.0 mV (read_access by signoff sim at the five corners and both temperatures, extracted
+sense amplifier), and two of the three capacitors, 3,200 um^2, give 8.7 to 19.1 mV, with the
+kickback (2.0 to 5.2 mV) and the read margins as before within 0.01 ns. Two capacitors were kept.
+
 read_access prints both areas beside the dip at every corner (vref_decoupling_um2 and array_um2,
-4,800 and 4,096 um^2). Both come from parameters that spice/make_analog.py types out into the column
+3,200 and 4,096 um^2). Both come from parameters that spice/make_analog.py types out into the column
 rig from the same constants as the capacitors, and the array's figure is 256 cells at the estimated
 16 um^2.
 

@@ -20,8 +20,9 @@ def timer_wires():
     return wires + [f"xwire_wle wle VSS cparasitic C={WIRE_LOAD}"]
 
 
-# VREF decoupling, three 40 x 40 um MIM capacitors
-VREF_CAPACITORS = 3
+# VREF decoupling: two 40 x 40 um MIM capacitors hold the dip at SAE to what three held with
+# input pairs twice as wide
+VREF_CAPACITORS = 2
 VREF_CAPACITOR_SIDE_UM = 40
 
 # the gain cell is not drawn yet; its area is an estimate, and the 5 um column pitch follows from it
