@@ -118,7 +118,8 @@ aprobe [d_ready d_check d_done] [ready check done] dac
 
 .model adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p)
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/daylong_cosim.vvp"] delay=10p
+* outputs 100 ps after the clock, as in the macro's rig
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/daylong_cosim.vvp"] delay=100p
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(clk) v(rd) v(ready) v(check) v(done)
