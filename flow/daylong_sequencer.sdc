@@ -35,17 +35,15 @@ set_false_path -from [get_ports rst_n]
 # and sampled at the next rising edge of clk (dout, and wdata of a refresh write-back).
 # Delays from rd at its pin to sdata at the sequencer's input cell, supply at the
 # bounce's low edge, from the bench read_margin.
-# slowest: ss_cold at 70 C, vdd 1.08 V less 0.05 V, stored zero (11.822 ns with the bench's
-# trapezoidal steps at reltol 1e-3, 11.811 ns with gear at 1e-4; the larger is kept)
-set_input_delay -clock read_strobe -max 11.822 [get_ports {sdata[*]}]
-# fastest: ff_hot at 0 C, vdd 1.42 V less 0.05 V, stored one (4.589 ns with gear at 1e-4,
-# 4.601 ns with trapezoidal steps at 1e-3; the smaller is kept)
-set_input_delay -clock read_strobe -min 4.589 [get_ports {sdata[*]}]
+# slowest: ss_cold at 70 C, vdd 1.08 V less 0.05 V, stored zero
+set_input_delay -clock read_strobe -max 8.514 [get_ports {sdata[*]}]
+# fastest: ff_hot at 0 C, vdd 1.42 V less 0.05 V, stored one
+set_input_delay -clock read_strobe -min 3.125 [get_ports {sdata[*]}]
 
 # word enables to the rwl gates of the macro
 # rwlen must settle before WLE rises. The release chain is shortest at ff_hot,
-# 0 C and 1.37 V (3.27 ns from rd in the bench read_margin), so 3.2 ns are left.
-set_output_delay -clock clk -max 16.8 [get_ports {rwlen[*]}]
+# 0 C and 1.37 V (1.91 ns from rd in the bench read_margin), so 1.9 ns are left.
+set_output_delay -clock clk -max 18.1 [get_ports {rwlen[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {rwlen[*]}]
 
 # gated clocks to the read timer and the wordline drivers
