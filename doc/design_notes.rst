@@ -509,6 +509,12 @@ When read_margin moved to trapezoidal steps at reltol 1e-3 (CI time), the slowes
 11.822 ns (CI run of fca7c69) and the fastest 4.601 ns (signoff sim at ff_hot, 0 C and vdd 1.42 V on
 commit 0cb4ed0); the constraints keep the larger maximum and the smaller minimum of the two step
 controls, 11.822 and 4.589 ns.
+The shorter lead of the lighter input pair moved both ends and the release. In the clean-clone CI
+run of commit b2927ea the slowest delay is 8.514 ns (ss_cold, 70 C, stored zero), and signoff sim of
+read_margin at ff_hot, 0 C and vdd 1.42 V on the same tree gives 3.125 ns (stored one) and a release
+1.91 ns after RD, so rwlen now has 1.9 ns from the clock instead of 3.2 ns. With those three figures
+in the constraints, seq_flow (signoff sim on commit 90e9d2f) has its worst setup slack on rwlen,
+0.66 ns at the slow corner and 1.32 ns at the fast one, and the hold slacks are unchanged.
 
 Read-noise estimate
 -------------------
@@ -913,3 +919,22 @@ their aims (1.5 ns and 1 mV). In the planted fault fault_preamp_load, sa_decisio
 -2.12 at fs_hot, but the inverted decisions leave SDATA without the falling edge that the deck
 times in its third cycle, so signoff shows the deck's rows as not measured. The schematic gives the
 same, and the bench has not changed since the fault was planted.
+
+Time reversal in the co-simulation at ss_cold
+---------------------------------------------
+The clean-clone CI run of commit b2927ea stopped macro_bounce at ss_cold with 'XSPICE time is behind
+vtime' and 'time reversal' in the Icarus shim at 1.240 us, ngspice 9.1 ps behind Icarus, so signoff
+gave bounce_bit_errors and bounce_bits_read no value there. The other four corners read 0 errors in
+576 bits, and macro_typical 0 in 576. A gap of 9.1 ps is far above the 1 ps precision of the
+sequencer's timescale, so the two sides had lost step.
+
+d_cosim runs Icarus up to the end of each analog step that ngspice has accepted. When Icarus changes
+an output earlier than the model's delay before that end, d_cosim cuts the step back to a third of
+the delay after the change, and ngspice redoes it. A redone step that fails again is shortened
+further, and ngspice's time can then fall behind Icarus's, which cannot step back. With the delay at
+10 ps that margin was 3.3 ps. The sequencer's outputs now leave 100 ps after the clock (a margin of
+33 ps), which is still shorter than the clock-to-output delay of the kit's flip-flop at the fast
+corner (0.106 ns into the smallest load of the fast Liberty), so the rig is no slower than the logic
+it stands for. A 300 ns slice of macro_bounce at ff_hot (direct ngspice runs of the deck of the CI
+run, three side by side) took 592 s with 100 ps and 590 s with 10 ps, with 6,362 and 6,267 accepted
+time points.
