@@ -95,7 +95,7 @@ samples it at edge n+2 or later.
    ADDR     ===X  word A    X==============================
    READY    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    RD (int.) ____________|‾‾‾‾‾|____________________________   read timer started
-   SDATA    ===================X word A ===================   4.6 to 11.8 ns after RD
+   SDATA    ===================X word A ===================   3.1 to 8.5 ns after RD
    DOUT     ========================X word A =============   from edge n+1, sampled at n+2
 
 .. list-table:: Timing of the read path, from RD at its pin, supply at the bounce's low edge
@@ -106,30 +106,30 @@ samples it at edge n+2 or later.
      - ss_cold, 70 C
      - ff_hot, 0 C
    * - precharge release and WLE
-     - 4.42 ns
-     - 7.01 ns
-     - 3.55 ns
+     - 2.65 ns
+     - 4.21 ns
+     - 2.08 ns
    * - RWL at 50%
-     - 4.53 ns
-     - 7.18 ns
-     - 3.62 ns
+     - 2.77 ns
+     - 4.39 ns
+     - 2.16 ns
    * - SAE at 50%
-     - 6.17 ns
-     - 10.31 ns
-     - 4.60 ns
+     - 4.17 ns
+     - 7.08 ns
+     - 3.00 ns
    * - SDATA at the sequencer's input
-     - 7.00 ns
-     - 11.82 ns
-     - 5.15 ns
+     - 4.99 ns
+     - 8.51 ns
+     - 3.55 ns
 
-The table comes from the bench read_margin in the clean-clone CI run of commit fca7c69 (transistors,
-extracted sense amplifier), with the supply held at the bounce's low edge. SDATA comes 4.60 ns after
-RD at the earliest, at ff, 0 C and the bounce's high edge (read_margin at ff_hot with temp=0 and
-vdd=1.42, run by signoff sim on commit 0cb4ed0, the same circuit; 4.59 ns on commit 049c102 with the
-bench's earlier step control). flow/daylong_sequencer.sdc holds 11.822 and 4.589 ns as the slowest
-and fastest RD-to-SDATA delays of the read loop, the larger maximum and the smaller minimum of the
-two step controls. Each read draws
-15.4 fC from VREF, and VREF dips 11.4 to 22.8 mV at SAE (read_access, same CI run).
+The table comes from the bench read_margin in the clean-clone CI run of commit 3d0b562 (transistors,
+extracted sense amplifier), with the supply held at the bounce's low edge. SDATA comes 3.12 ns after
+RD at the earliest, at ff, 0 C and the bounce's high edge, where the release comes 1.91 ns after RD
+(read_margin at ff_hot with temp=0 and vdd=1.42, signoff sim on commit b2927ea, the same circuit).
+flow/daylong_sequencer.sdc holds 8.514 and 3.125 ns as the slowest and fastest RD-to-SDATA delays
+of the read loop, and gives RWLEN 1.9 ns from the clock edge. A read of 16'hFFFF draws 7.4 fC from
+VREF (read_energy), and VREF dips 8.7 to 19.1 mV at SAE (read_access, same CI run) with 3,200 um^2
+of decoupling.
 
 Operation
 ---------
@@ -151,9 +151,9 @@ word's RWLEN. The read timer then runs on its own, and no edge of RD ends a read
 
 1. RD sets the timer's BUSY latch, which raises PAE. The preamplifiers turn on while the precharge
    still holds every RBL, and their turn-on settles under it.
-2. A release chain of long inverters lets PRE_N rise and WLE raise the selected RWL. RBL of a stored
-   one falls, and a stored zero leaves RBL at the precharged level.
-3. A replica bitline of about 2.5 times a bitline's capacitance, discharged by a replica cell whose
+2. A release chain of long inverters lets PRE_N rise and WLE raise the selected RWL, 2.2 ns after
+   PAE at tt. RBL of a stored one falls, and a stored zero leaves RBL at the precharged level.
+3. A replica bitline of about 170 fF, discharged by a replica cell whose
    storage gate is at VDD, trips a latch that raises SAE. Each sense amplifier's output latch takes
    the decision and holds SDATA until the next SAE.
 4. A hold chain drops WLE and PRE_N, so the bitlines precharge again, and BUSY then clears, which
@@ -202,23 +202,35 @@ swing and kickback stay small. A stacked latch has no headroom at 1.03 V, so the
 stage is a PMOS input pair with a clocked PMOS tail, and its second stage is a pair of cross-coupled
 inverters with a clocked NMOS tail. A set-reset latch holds SDATA between reads.
 
-The preamplifier's input pair has 60 um a side at l = 0.13 um (four instances of 15 um a side,
-interdigitated), in weak inversion, with PMOS diode loads of 3.1/0.2 um and a cross-coupled PMOS
-pair of 0.8/0.2 um, about a quarter of the loads' width, and a tail switch of 0.5/1.6 um. The
-cross-coupled pair is positive feedback; its hysteresis is measured at every corner
-(preamp_stability, same CI run, extracted sense amplifier) and is below 3e-5 mV.
+The preamplifier's input pair has 30 um a side at l = 0.13 um (four instances of 7.5 um a side,
+interdigitated), in weak inversion, with PMOS diode loads of 3.1/0.26 um and a cross-coupled PMOS
+pair of 0.8/0.26 um, about a quarter of the loads' width, and a tail switch of 0.5/1.6 um. The
+pair's gate area is what the offset needs, and no more, because the bitline carries the pair's
+gate and the precharge recharges it after every read. The cross-coupled pair is positive feedback;
+its hysteresis is measured at every corner (preamp_stability, extracted sense amplifier) and is
+below 2e-7 mV in the clean-clone CI run of commit 3d0b562. The latch's first-stage pair is 0.6/0.3 um
+a side in two instances, and its second-stage inputs are 1/0.2 um.
+
+With no mismatch the extracted sense amplifier has a systematic offset of -0.76 to -1.00 mV
+(sa_offset_nominal, the larger of the two starting states of the output latch, worst at ff_hot,
+same CI run). The mean of the 30 seeds at each corner is -0.29 to +0.06 mV with a standard error of
+about 0.8 mV, so the seeds do not resolve it; the sigma is 4.02 (ss_cold) to 4.66 mV (fs_hot), and
+the largest seed is 9.69 mV (fs_hot).
 
 Layout
 ~~~~~~
 
-The sense amplifier with its precharge is drawn in Magic by layout/sense_amp.py, 10 x 42.56 um, two
+The sense amplifier with its precharge is drawn in Magic by layout/sense_amp.py, 10 x 42.11 um, two
 column pitches of an estimated 5 um gain cell, so the 16 sense amplifiers sit in two tiers of eight.
-Both input pairs (the preamplifier's, and the latch's first stage) are interdigitated with dummy
-fingers at their ends, the two halves of the latch are mirrored about the cell's vertical axis, and
-substrate ties lie within the LU.b distance of every N+ area. In the clean-clone CI run of commit
-fca7c69 the layout has no DRC error in the kit's KLayout deck, matches its schematic in LVS, and
-its extracted netlist carries 59 fF of wiring in 130 capacitors. The extracted netlist replaces the
-schematic in every bench.
+The drawing has one finger for each instance of the schematic. The preamplifier's input pair is
+eight fingers, A A B B B B A A between two dummies, and its loads and cross-coupled pair share one
+stack, interdigitated between two dummies. The latch's first-stage pair is drawn D A B D D B A D.
+Every dummy has its gate and its outer diffusion on a supply. The cell is mirrored about its
+vertical axis, with the SAE inverter on the axis, and DP/DN, OUTP/OUTN and SET_N/RESET_N are routed
+as mirror images. Substrate ties lie within the LU.b distance of every N+ area. The layout has no
+DRC error in the kit's KLayout deck and matches its schematic in LVS, and its extracted netlist
+holds 58 devices and 54.2 fF of wiring (signoff/sense_amp.toml in the same CI run). The extracted
+netlist replaces the schematic in every bench.
 
 .. image:: plots/sense_amp_layout.png
 
@@ -243,7 +255,7 @@ overrides (benches/model_read.sv shows how).
 Results
 -------
 
-Every figure below comes from one run of ``bash .ci/run`` on a clean clone of commit fca7c69, which
+Every figure below comes from one run of ``bash .ci/run`` on a clean clone of commit 3d0b562, which
 ran ``signoff run`` on signoff/daylong.toml at the five corners and then on signoff/sense_amp.toml.
 The sense amplifier is simulated from its extracted layout in every bench; the gain cell, the
 drivers, the read timer and the kit cells are simulated from their schematics with estimated wire
@@ -270,17 +282,17 @@ model parameterised from the same run's block simulations.
      - transistors, extracted sense amplifier
    * - read access, RWL to SDATA (access_time)
      - at most 8 ns
-     - 1.36 to 3.94 ns
+     - 1.24 to 3.49 ns
      - ss_cold, 70 C
      - transistors, extracted sense amplifier
    * - input offset sigma, 30 seeds a corner (offset_sigma)
      - at most 5 mV
-     - 3.03 to 3.73 mV
+     - 4.02 to 4.66 mV
      - fs_hot
      - transistors with mismatch, extracted sense amplifier
    * - kickback on the read bitline (kickback)
      - at most 10 mV
-     - 2.04 to 5.37 mV
+     - 2.01 to 5.24 mV
      - ff_hot
      - transistors, extracted sense amplifier
    * - reads lost after a 20 us hold at 70 C (retention_20us)
@@ -288,19 +300,19 @@ model parameterised from the same run's block simulations.
      - 0
      - every corner
      - transistors, extracted sense amplifier
-   * - read energy of 16 bits at tt, 25 C (read_energy)
+   * - read energy of 16 bits at tt, 25 C, 16'hFFFF after 16'h0000 (read_energy)
      - at most 10 pJ
-     - 9.52 pJ
+     - 8.23 pJ (16'hAAAA 7.44 pJ)
      - tt
      - transistors, extracted sense amplifier
    * - model's access against the transistors' (model_access_agreement)
      - at most 20%
-     - 3.53 to 5.56%
+     - 4.23 to 5.95%
      - ss_cold
      - model and transistors
    * - hysteresis of the preamplifier (preamp_stability)
      - at most 1 mV
-     - below 3e-5 mV
+     - below 2e-7 mV
      - every corner
      - transistors, extracted sense amplifier
    * - sequencer's bench failures and longest refresh interval
@@ -315,12 +327,15 @@ model parameterised from the same run's block simulations.
      - sequencer RTL in Icarus
    * - route violations, setup and hold slack at the slow and fast corners with a 5% derate
      - 0, at least 0 ns
-     - 0 violations; setup 0.96 and hold 0.36 ns slow, setup 1.51 and hold 0.094 ns fast
+     - 0 violations; setup 0.66 and hold 0.36 ns slow, setup 1.32 and hold 0.094 ns fast
      - slow, fast
      - routed sequencer in OpenSTA
 
 The stretch goals: retention after 100 us (retention_100us_stretch) is met at every corner, and an offset
-sigma of at most 2.5 mV (offset_sigma_stretch) is missed at every corner (3.03 to 3.73 mV).
+sigma of at most 2.5 mV (offset_sigma_stretch) is missed at every corner (4.02 to 4.66 mV). The
+slack rows come from seq_flow run by signoff sim on commit 90e9d2f, whose constraints follow the
+release chain of this design; the CI run, with the constraints of the previous read loop, gave
+setup slacks of 0.96 and 1.51 ns.
 
 .. list-table:: The project's own rows, same run
    :header-rows: 1
@@ -339,19 +354,22 @@ sigma of at most 2.5 mV (offset_sigma_stretch) is missed at every corner (3.03 t
      - 0.12 to 0.32 ns
    * - preamplifier gain at the bounce's low edge (preamp_gain_low, preamp_gain_high)
      - 2 to 3
-     - 2.02 (fs_hot) to 2.92 (ss_cold)
+     - 2.12 (fs_hot) to 2.81 (sf_cold)
    * - latch decision for a 20 mV input (decision_time)
      - at most 1.5 ns
-     - 0.67 to 1.45 ns (ss_cold)
+     - 0.69 to 1.46 ns (ss_cold)
    * - precharge time constant on 110 fF (precharge_tau)
      - at most 0.3 ns
-     - 0.13 to 0.21 ns
+     - 0.11 to 0.22 ns
    * - SDATA settled before SAE falls, before the sampling edge, timer re-armed (read_margin_*)
      - at least 1.5 ns each
-     - at least 1.64, 7.78 and 4.18 ns
+     - at least 1.64, 11.09 and 7.40 ns
+   * - systematic offset without mismatch (systematic_offset)
+     - at most 1 mV either way
+     - -0.76 to -1.00 mV (ff_hot)
    * - read noise, input-referred rms, an estimate (read_noise_estimate)
      - at most 1 mV
-     - 235 to 404 uV
+     - 242 (ss_cold) to 416 uV (ff_hot)
 
 
 Read noise
@@ -362,7 +380,7 @@ is an estimate from ``.noise`` (bench read_noise). At the sensing instant (PAE, 
 RBL and VREF at VDD - 0.3 V, the latch's integrating drains held by a large inductor) the noise of
 the preamplifier and of the latch's input stage, referred to RBL, is integrated from 1 Hz to
 1/(2T), where T is the time from the precharge release to SAE at the corner. The estimate is
-235 uV (ss_cold) to 404 uV (fs_hot) rms, about a tenth of the offset sigma, so it adds little to the offset in quadrature.
+242 uV (ss_cold) to 416 uV (ff_hot) rms, about a tenth of the offset sigma, so it adds little to the offset in quadrature.
 The latch's input stage, referred through the preamplifier's gain, gives about two thirds of the
 noise power. The bitline's own reset noise at the release (about 0.19 mV on 110 fF) is not included.
 

@@ -938,3 +938,32 @@ corner (0.106 ns into the smallest load of the fast Liberty), so the rig is no s
 it stands for. A 300 ns slice of macro_bounce at ff_hot (direct ngspice runs of the deck of the CI
 run, three side by side) took 592 s with 100 ps and 590 s with 10 ps, with 6,362 and 6,267 accepted
 time points.
+
+CI time against 30 minutes
+--------------------------
+The specification aims CI at 30 minutes. Every clean-clone run so far has missed that (37.6, 42.9,
+40.1 and 39.0 minutes for the runs up to commit 12239d7), and the longest single run, macro_bounce at
+ff_hot, bounds each. macro_bounce stays one run a corner whose figures count the bits that it
+compared, so the aim for a run on 8 cores is at most 200 CPU minutes summed and at most 25 minutes
+for the longest run. The run of fca7c69 summed about 243 minutes, with 35 minutes for its longest.
+
+The machines that run CI differ. The clean-clone CI run of commit b2927ea took 82.3 minutes on the
+CI machine and 77.1 minutes on the 8 cores of the machine the work was done on (534 CPU minutes by
+time -v, macro_bounce at ff_hot 71 CPU minutes). seq_flow, whose work had not changed, took 3.9
+minutes there against 2.1 minutes in the run of fca7c69, so those machines run about half as fast
+as the one of fca7c69. On the same machine and design as b5b6ed8, macro_bounce at ff_hot had
+run past 60 minutes and been stopped by its time-out then.
+
+Three attempts were made on macro_bounce itself, each timed on a 300 ns slice at ff_hot (the
+writes of the checkerboard) by direct ngspice runs of the deck of a CI run, side by side:
+
+1. Fewer extracted devices and an earlier reset. The redrawn sense amplifier has 58 devices
+   instead of 66, 128 fewer in the macro, and the macro runs release reset at 20 ns instead of
+   50 ns. The slice took 590 s against 558 s on the design of b5b6ed8, with 6,267 accepted time
+   points against 5,563: the lighter input pair settles in more, shorter steps, which outweighs
+   the devices saved.
+2. trtol 14 instead of 7. The slice took 897 s against 906 s (with other runs on the machine), with
+   the same 6,281 accepted and 2,749 rejected time points, so the truncation error does not set
+   the steps.
+3. The co-simulated sequencer's outputs at 100 ps instead of 10 ps after the clock (Time reversal
+   in the co-simulation at ss_cold): 592 s against 590 s, 6,362 accepted time points.

@@ -51,12 +51,12 @@ read timer then runs on its own, and no edge of RD ends the read.
 
 1. RD's rising edge sets the timer's BUSY latch, which raises PAE. The preamplifiers turn on under
    the precharge, which still holds every RBL.
-2. A release chain of long inverters, about 4.4 ns at tt (read_timer in the CI run below), lets the preamplifiers' turn-on settle. Then
+2. A release chain of long inverters, 2.2 ns after PAE at tt (read_timer in the CI run below), lets the preamplifiers' turn-on settle. Then
    PRE_N rises and WLE raises the selected RWL. RBL of a stored one falls, and a stored zero leaves
    RBL at the precharged level.
-3. A replica bitline of about 2.5 C_RBL trips a latch that raises SAE. The sense amplifier's output
+3. A replica bitline of about 170 fF (a 10.5 x 10.5 um MIM capacitor), discharged by a replica cell, trips a latch that raises SAE. The sense amplifier's output
    latch takes the decision and holds SDATA until the next SAE.
-4. About 2.4 ns after SAE at tt (same run), a hold chain drops WLE and PRE_N, so the bitlines precharge again.
+4. 2.4 ns after SAE at tt (same run), a hold chain drops WLE and PRE_N, so the bitlines precharge again.
    About 0.2 ns later BUSY clears, which drops PAE and SAE.
 5. The sequencer samples SDATA at the rising edge that ends the read cycle, into DOUT after a read and
    into the write data of a refresh's write-back.
@@ -94,7 +94,7 @@ and the column's transistor read of the same corner, and prints both access time
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit fca7c69, which
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 3d0b562, which
 ran `signoff run` on signoff/daylong.toml at all five locked corners and then on
 signoff/sense_amp.toml. Both ended SIGNOFF PASS, with every row met and every planted fault caught.
 The sense amplifier is extracted from its drawn layout in every bench; every other block (gain
@@ -106,18 +106,22 @@ the real-number model with the parameters of that run's block simulations at eac
 |---|---|---|---|---|
 | typical_bit_errors, macro_typical (whole macro, co-simulated sequencer, no bounce) | 0 bits | 0 of 576 | tt | extracted sense amplifier |
 | bounce_bit_errors, macro_bounce (100 mV p-p bounce through 1 ohm and 1 nH) | 0 bits | 0 of 576 at every corner | all | extracted sense amplifier |
-| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.36 to 3.94 ns | ss_cold, 70 C | extracted sense amplifier |
-| offset_sigma, sa_offset (bisection, 30 seeds a corner) | at most 5 mV | 3.03 to 3.73 mV | fs_hot | extracted sense amplifier |
+| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.24 to 3.49 ns | ss_cold, 70 C | extracted sense amplifier |
+| offset_sigma, sa_offset (bisection, 30 seeds a corner) | at most 5 mV | 4.02 to 4.66 mV | fs_hot | extracted sense amplifier |
 | offset_sigma_stretch | at most 2.5 mV | missed at every corner (stretch) | | extracted sense amplifier |
-| kickback, kickback (active against idle sense amplifier) | at most 10 mV | 2.04 to 5.37 mV | ff_hot | extracted sense amplifier |
+| kickback, kickback (active against idle sense amplifier) | at most 10 mV | 2.01 to 5.24 mV | ff_hot | extracted sense amplifier |
 | retention_20us, retention (one column, clock stopped) | 0 reads | 0 | all | extracted sense amplifier |
 | retention_100us_stretch | 0 reads | 0, met (stretch) | all | extracted sense amplifier |
-| read_energy, read_energy (16-bit read of 16'hAAAA) | at most 10 pJ | 9.52 pJ | tt | extracted sense amplifier |
-| preamp_stability (hysteresis of slow sweeps up and down) | at most 1 mV | below 3e-5 mV | all | extracted sense amplifier |
-| model_access_agreement, model (model against the column's transistor read) | at most 20% | 3.53 to 5.56% | ss_cold | model and extracted sense amplifier |
+| read_energy, read_energy (16'hFFFF read after 16'h0000) | at most 10 pJ | 8.23 pJ (16'hAAAA 7.44 pJ) | tt | extracted sense amplifier |
+| preamp_stability (hysteresis of slow sweeps up and down) | at most 1 mV | below 2e-7 mV | all | extracted sense amplifier |
+| model_access_agreement, model (model against the column's transistor read) | at most 20% | 4.23 to 5.95% | ss_cold | model and extracted sense amplifier |
 | sequencer_bench_failures, refresh_interval, seq_bench | 0 failures, at most 10 us | 0, 7.68 us | | sequencer RTL and the model |
 | sequencer_reset_unknowns, seq_reset | 0 outputs | 0 | | sequencer RTL |
 | sequencer_route_violations and the four slack rows, seq_flow | 0, at least 0 ns | 0 violations; setup 0.96 and hold 0.36 ns slow, setup 1.51 and hold 0.094 ns fast | | routed sequencer, OpenSTA |
+
+The flow's constraints were then brought to this design's read loop (rwlen within 1.9 ns of the
+clock, SDATA 3.125 to 8.514 ns after RD), and seq_flow run by signoff sim on commit 90e9d2f gives
+setup slacks of 0.66 ns slow and 1.32 ns fast, on rwlen, with the hold slacks unchanged.
 
 The same run printed these figures, which the project's own rows in signoff/daylong.toml and
 signoff/sense_amp.toml hold:
@@ -127,55 +131,62 @@ signoff/sense_amp.toml hold:
 | read current at SN 0.8 V (at least 20 uA) | gc_cell_leakage | 25.7 uA at ss_cold to 68.1 uA at ff_hot |
 | WWL rise, WWLEN at 50% to WWL at 90% (at most 2 ns) | wwl_driver_edges | 0.44 to 0.88 ns |
 | WBL rise (at most 1 ns) | write_driver_edges | 0.12 to 0.32 ns |
-| preamplifier gain at vdd - 0.05 V (2 to 3) | sa_decision | 2.02 (fs_hot) to 2.92 (ss_cold) |
-| latch decision, 20 mV input (at most 1.5 ns) | sa_decision | 0.67 to 1.45 ns (ss_cold) |
-| precharge time constant on 110 fF (at most 0.3 ns) | sa_decision | 0.13 to 0.21 ns |
-| SDATA settled before SAE falls (at least 1.5 ns) | read_margin | 1.64 (ff_hot, 0 C) to 3.01 ns |
-| SDATA before the sampling edge less setup (at least 1.5 ns) | read_margin | 7.78 (ss_cold, 70 C) to 14.45 ns |
-| timer re-armed before the next RD (at least 1.5 ns) | read_margin | 4.18 (ss_cold, 70 C) to 12.78 ns |
+| preamplifier gain at vdd - 0.05 V (2 to 3) | sa_decision | 2.12 (fs_hot) to 2.81 (sf_cold) |
+| latch decision, 20 mV input (at most 1.5 ns) | sa_decision | 0.69 to 1.46 ns (ss_cold) |
+| precharge time constant on 110 fF (at most 0.3 ns) | sa_decision | 0.11 to 0.22 ns |
+| systematic offset without mismatch (at most 1 mV either way) | sa_offset_nominal | -0.76 to -1.00 mV (ff_hot) |
+| SDATA settled before SAE falls (at least 1.5 ns) | read_margin | 1.64 (ff_hot, 0 C) to 3.08 ns |
+| SDATA before the sampling edge less setup (at least 1.5 ns) | read_margin | 11.09 (ss_cold, 70 C) to 16.05 ns |
+| timer re-armed before the next RD (at least 1.5 ns) | read_margin | 7.40 (ss_cold, 70 C) to 14.38 ns |
 | SAE pulses for two reads (exactly 2) | read_timer | 2 at every corner |
 | PAE falls after PRE_N (at least 0) | read_timer | 0.18 to 0.23 ns |
 | check strobes of the co-simulated stimulus (exactly 36) | cosim_smoke | 36 |
-| read noise, input-referred rms, an estimate from .noise (at most 1 mV) | read_noise | 235 (ss_cold) to 404 uV (fs_hot) |
-| read energy by part at tt: preamplifier tails, output resets, latch, restore, timer, wordline | read_energy | 5.12, 0.88, 0.38, 1.47, 1.56, 0.11 pJ; 15.4 fC drawn on VREF |
-| sense amplifier decision on its own extracted netlist (at most 1.5 ns) | sa_decision (sense_amp.toml) | 0.67 to 1.45 ns (ss_cold) |
+| read noise, input-referred rms, an estimate from .noise (at most 1 mV) | read_noise | 242 (ss_cold) to 416 uV (ff_hot) |
+| read energy by part at tt: preamplifier tails, output resets, latch, restore, timer, wordline | read_energy | 3.80, 0.35, 0.57, 1.83, 1.49, 0.14 pJ; 7.4 fC drawn on VREF |
+| VREF dip at SAE, with 3,200 um^2 of decoupling against the array's 4,096 um^2 | read_access | 8.7 (ss_cold) to 19.1 mV (ff_hot) |
+| sense amplifier decision on its own extracted netlist (at most 1.5 ns) | sa_decision (sense_amp.toml) | 0.69 to 1.46 ns (ss_cold) |
 | LU.b, wide-metal spacing, unlabelled ports on the drawn GDS (0 each) | kit_rules (sense_amp.toml) | 0, 0, 0 |
 
-The sense amplifier was redrawn after that run for its resized schematic and is now 10 x 42.11 um;
-the design notes give its figures. signoff/sense_amp.toml passes DRC (the kit's KLayout deck)
-and LVS on it. The read energy is above the 8 pJ aimed at; the design notes give the attempts, and
-the resizing that met the gain and decision rows on the extracted netlist raised it from 8.50 to
-9.52 pJ. Every open item, with its reason, is in signoff/pending.
+The 30 seeds of each corner have a mean of -0.29 to +0.06 mV, with a standard error of about
+0.8 mV, and the largest seed is 9.69 mV (fs_hot). signoff/sense_amp.toml passes DRC (the kit's
+KLayout deck) and LVS on the drawn sense amplifier, 10 x 42.11 um, whose extracted netlist holds 58
+devices. Every open item, with its reason, is in signoff/pending.
 
 Outside CI, `make sweep-bounce`, `make hold-bounce`, `make crossings` and `make model-records` ran;
 the design notes give their figures and say on which design each ran.
 
 ### CPU time
 
-Wall time of each single-threaded ngspice or command run of that CI run (from its run folders' file
-times, on 8 busy cores), summed per bench; a model run holds up to three simulations at once, so its
-CPU time is up to three times its wall time. The run took 37.6 minutes of wall time on 8 cores: 35.0
-minutes for the rows of signoff/daylong.toml, bounded by the macro_bounce run at ff_hot, 1.9 minutes
-for its three planted faults, and the build, the unit tests and signoff/sense_amp.toml in the rest.
-The design notes (CI time) give what was cut to get there from 45.9 minutes. The next clean-clone CI
-run, of commit c5002ef with the same benches, took 42.9 minutes, every run about 15% slower, and a
-third, of commit 9fb2a66, 40.1 minutes, and a fourth, of commit 12239d7, 39.0 minutes, so the 40
-minutes aimed at are not reliably met (signoff/pending).
+The specification aims CI at 30 minutes. The clean-clone CI run of commit b2927ea, whose simulations
+are those of 3d0b562 but for the co-simulated sequencer's output delay, took 77.1 minutes of wall
+time on the 8 cores of the machine the work was done on, and summed 534 CPU minutes (time -v of
+`bash .ci/run`, which ran every row of signoff/daylong.toml and its faults, and stopped before
+signoff/sense_amp.toml). The CI machine took 82.3 minutes for the same commit. Both machines run
+about half as fast as the one of the earlier runs (seq_flow took 3.9 minutes against 2.1), where
+the run of commit fca7c69 took 37.6 minutes, summed 243 minutes and had 35.0 minutes for its longest
+run. The aim of at most 200 CPU minutes summed and at most 25 minutes for the longest run is missed:
+the longest run, macro_bounce at ff_hot, took 72.3 minutes, and macro_bounce stays one run a corner
+whose figures count the bits that it compared (design notes, CI time against 30 minutes; ci_time in
+signoff/pending).
+
+Wall time of each single-threaded ngspice or command run of the run of b2927ea (from its run
+folders' file times, on 8 busy cores), summed per bench; a model run holds up to three simulations
+at once, so its CPU time is up to three times its wall time.
 
 | bench | runs | minutes | longest run, minutes |
 |---|---|---|---|
-| macro_bounce | 5 | 160.3 | 35.0 |
-| macro_typical | 1 | 20.9 | 20.9 |
-| sa_offset | 150 | 13.9 | 0.1 |
-| retention | 5 | 9.5 | 2.0 |
-| read_access | 10 | 8.4 | 0.9 |
-| read_margin | 10 | 8.3 | 0.9 |
-| kickback | 5 | 7.8 | 1.7 |
-| model | 5 | 4.0 | 0.9 |
-| read_energy | 1 | 2.9 | 2.9 |
-| seq_flow | 1 | 2.1 | 2.1 |
-| cosim_smoke | 1 | 1.7 | 1.7 |
-| sa_decision, read_timer, read_noise, seq_bench, gc_cell_leakage, write_driver_edges, wwl_driver_edges, preamp_stability, seq_reset | 37 | 3.2 | 0.3 |
+| macro_bounce | 5 | 343.1 | 72.3 |
+| macro_typical | 1 | 45.4 | 45.4 |
+| sa_offset | 150 | 30.0 | 0.3 |
+| retention | 5 | 18.9 | 4.3 |
+| read_margin | 10 | 15.8 | 1.8 |
+| read_access | 10 | 15.4 | 2.0 |
+| kickback | 5 | 14.6 | 3.2 |
+| read_energy | 1 | 12.0 | 12.0 |
+| model | 5 | 8.1 | 1.7 |
+| seq_flow | 1 | 3.9 | 3.9 |
+| cosim_smoke | 1 | 3.7 | 3.7 |
+| sa_offset_nominal, sa_decision, read_timer, read_noise, gc_cell_leakage, seq_bench, write_driver_edges, wwl_driver_edges, preamp_stability, seq_reset | 42 | 9.1 | 0.6 |
 
 ## Using it
 
@@ -190,7 +201,7 @@ and the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk).
 
 | command | what it does |
 |---|---|
-| `make macro` | builds the netlists, the layout and the sequencer image, then runs the column's read access and the whole macro at tt (bit errors, bits read), saying what it runs before each and printing each result as it comes; 22.4 minutes of wall time on a clean clone of commit 0cb4ed0 with an empty HOME, while other simulations shared the machine for part of it |
+| `make macro` | builds the netlists, the layout and the sequencer image, then runs the column's read access and the whole macro at tt (bit errors, bits read), saying what it runs before each and printing each result as it comes; 22.4 minutes of wall time on a clean clone of commit 0cb4ed0 with an empty HOME on the faster machine of the earlier runs, while other simulations shared it for part of the time (macro_typical alone took 45.4 minutes in the CI run of b2927ea) |
 | `bash .ci/run` | installs what the tests use, then runs the test command, `make test` |
 | `make test` | builds, runs the unit tests of the measurement code and the stimulus, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the sense amplifier in Magic from layout/sense_amp.py into build/layout |
