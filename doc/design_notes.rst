@@ -832,7 +832,10 @@ heavier turn-on had not settled. The 30 um pair was kept.
 
 The 30 seeds put the offset sigma at 4.41 mV at fs_hot, and a sigma from 30 seeds has a standard
 error of about 13%. The same bench with 100 seeds at fs_hot (signoff sim with --samples 100 on the
-schematic) gave 3.99 mV, so the sigma itself sits about 20% under the 5 mV limit.
+schematic) gave 3.99 mV, so the sigma itself sits about 20% under the 5 mV limit. On the redrawn
+sense amplifier, extracted (schematics and drawing of commit d6f5107), the same 100 seeds give
+4.76 mV, 5% under the limit, against 4.66 mV from the 30 seeds of CI. The drawing adds offset
+spread through the wiring of DP and DN, and the margin left is thin.
 
 Sense amplifier redrawn for the resized schematic
 -------------------------------------------------
