@@ -834,8 +834,11 @@ The 30 seeds put the offset sigma at 4.41 mV at fs_hot, and a sigma from 30 seed
 error of about 13%. The same bench with 100 seeds at fs_hot (signoff sim with --samples 100 on the
 schematic) gave 3.99 mV, so the sigma itself sits about 20% under the 5 mV limit. On the redrawn
 sense amplifier, extracted (schematics and drawing of commit d6f5107), the same 100 seeds give
-4.76 mV, 5% under the limit, against 4.66 mV from the 30 seeds of CI. The drawing adds offset
-spread through the wiring of DP and DN, and the margin left is thin.
+4.76 mV, 5% under the limit, against 4.66 mV from the 30 seeds of CI. Each matched group's share,
+bisected on that netlist at fs_hot with a 1 mV shift of one device's threshold, is 2.78 mV for the
+input pair, 2.23 for the latch pair, 1.29 for the loads, 1.20 for the second-stage inputs and 0.67
+for the cross-coupled quarter (4.04 mV in root sum). The margin left is thin, and the latch pair and
+the second stage are the next levers.
 
 Sense amplifier redrawn for the resized schematic
 -------------------------------------------------
