@@ -388,12 +388,9 @@ Plots
 ~~~~~
 
 The plots are made by doc/make_plots.py (``make plots``) from the runs named in doc/plots/sources.txt.
-There, build/signoff/daylong is the clean-clone CI run of commit 2e84a48, and the read_waveforms,
-sweep_bounce and model_records runs and the drawn GDS were made on commit a3131d6, whose circuits are
-those of 2e84a48. The sense amplifier is extracted in every run. The tables above come from the later
-CI run of fca7c69, whose benches differ from those of 2e84a48 in step control and in the package's
-pad capacitance only (design notes, CI time); of the plotted figures, only the model's errors moved
-(3.94 to 5.60% in the plot, 3.53 to 5.56% in the table).
+There, build/signoff/daylong and build/layout are the clean-clone CI run of commit 3d0b562, and the
+read_waveforms, sweep_bounce and model_records runs were made by signoff sim on commit b2927ea, whose
+circuits are those of 3d0b562. The sense amplifier is extracted in every run.
 
 .. figure:: plots/read_ss_cold.png
 

@@ -973,3 +973,9 @@ writes of the checkerboard) by direct ngspice runs of the deck of a CI run, side
    the steps.
 3. The co-simulated sequencer's outputs at 100 ps instead of 10 ps after the clock (Time reversal
    in the co-simulation at ss_cold): 592 s against 590 s, 6,362 accepted time points.
+
+With the 100 ps delay, reltol 2e-3 was tried again on whole runs (direct ngspice runs of the decks of
+the CI run of b2927ea, beside that CI run). At ss_cold it ran through without a time reversal and
+read 0 errors in 576 bits in 51.5 CPU minutes, against 64.7 at reltol 1e-3 in the CI run, but at
+ff_hot it stopped at 0.574 us on 'timestep too small'. macro_bounce stays at reltol 1e-3, and the
+CPU aim stays missed.
