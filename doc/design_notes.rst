@@ -944,6 +944,8 @@ corner (0.106 ns into the smallest load of the fast Liberty), so the rig is no s
 it stands for. A 300 ns slice of macro_bounce at ff_hot (direct ngspice runs of the deck of the CI
 run, three side by side) took 592 s with 100 ps and 590 s with 10 ps, with 6,362 and 6,267 accepted
 time points.
+The clean-clone CI run of commit 3d0b562, with the 100 ps delay, read 0 errors in 576 bits at all
+five corners, with no time reversal, and ended SIGNOFF PASS for both configurations.
 
 CI time against 30 minutes
 --------------------------

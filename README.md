@@ -167,7 +167,8 @@ the run of commit fca7c69 took 37.6 minutes, summed 243 minutes and had 35.0 min
 run. The aim of at most 200 CPU minutes summed and at most 25 minutes for the longest run is missed:
 the longest run, macro_bounce at ff_hot, took 72.3 minutes, and macro_bounce stays one run a corner
 whose figures count the bits that it compared (design notes, CI time against 30 minutes; ci_time in
-signoff/pending).
+signoff/pending). The run of 3d0b562 that gave the results above took 108.3 minutes, because other
+simulations shared the machine with it.
 
 Wall time of each single-threaded ngspice or command run of the run of b2927ea (from its run
 folders' file times, on 8 busy cores), summed per bench; a model run holds up to three simulations
