@@ -936,14 +936,15 @@ sequencer's timescale, so the two sides had lost step.
 
 d_cosim runs Icarus up to the end of each analog step that ngspice has accepted. When Icarus changes
 an output earlier than the model's delay before that end, d_cosim cuts the step back to a third of
-the delay after the change, and ngspice redoes it. A redone step that fails again is shortened
-further, and ngspice's time can then fall behind Icarus's, which cannot step back. With the delay at
+the delay after the change, and ngspice redoes it. If the redone step fails, ngspice shortens it
+further, and its time can then fall behind Icarus's, which cannot step back. With the delay at
 10 ps that margin was 3.3 ps. The sequencer's outputs now leave 100 ps after the clock (a margin of
 33 ps), which is still shorter than the clock-to-output delay of the kit's flip-flop at the fast
 corner (0.106 ns into the smallest load of the fast Liberty), so the rig is no slower than the logic
 it stands for. A 300 ns slice of macro_bounce at ff_hot (direct ngspice runs of the deck of the CI
 run, three side by side) took 592 s with 100 ps and 590 s with 10 ps, with 6,362 and 6,267 accepted
 time points.
+
 The clean-clone CI run of commit 3d0b562, with the 100 ps delay, read 0 errors in 576 bits at all
 five corners, with no time reversal, and ended SIGNOFF PASS for both configurations.
 
@@ -968,8 +969,8 @@ writes of the checkerboard) by direct ngspice runs of the deck of a CI run, side
 1. Fewer extracted devices and an earlier reset. The redrawn sense amplifier has 58 devices
    instead of 66, 128 fewer in the macro, and the macro runs release reset at 20 ns instead of
    50 ns. The slice took 590 s against 558 s on the design of b5b6ed8, with 6,267 accepted time
-   points against 5,563: the lighter input pair settles in more, shorter steps, which outweighs
-   the devices saved.
+   points against 5,563: the present design takes more, shorter steps, which outweighs the
+   devices saved.
 2. trtol 14 instead of 7. The slice took 897 s against 906 s (with other runs on the machine), with
    the same 6,281 accepted and 2,749 rejected time points, so the truncation error does not set
    the steps.
@@ -977,7 +978,7 @@ writes of the checkerboard) by direct ngspice runs of the deck of a CI run, side
    in the co-simulation at ss_cold): 592 s against 590 s, 6,362 accepted time points.
 
 With the 100 ps delay, reltol 2e-3 was tried again on whole runs (direct ngspice runs of the decks of
-the CI run of b2927ea, beside that CI run). At ss_cold it ran through without a time reversal and
+the CI run of b2927ea, beside the CI run of 3d0b562). At ss_cold it ran through without a time reversal and
 read 0 errors in 576 bits in 51.5 CPU minutes, against 64.7 at reltol 1e-3 in the CI run, but at
 ff_hot it stopped at 0.574 us on 'timestep too small'. macro_bounce stays at reltol 1e-3, and the
 CPU aim stays missed.
