@@ -334,8 +334,8 @@ model parameterised from the same run's block simulations.
 The stretch goals: retention after 100 us (retention_100us_stretch) is met at every corner, and an offset
 sigma of at most 2.5 mV (offset_sigma_stretch) is missed at every corner (4.02 to 4.66 mV). The
 slack rows come from seq_flow run by signoff sim on commit 90e9d2f, whose constraints follow the
-release chain of this design; the CI run, with the constraints of the previous read loop, gave
-setup slacks of 0.96 and 1.51 ns.
+release chain of this design, and the clean-clone CI run of commit 5eba6d3 gives the same; the CI
+run of 3d0b562, with the constraints of the previous read loop, gave setup slacks of 0.96 and 1.51 ns.
 
 .. list-table:: The project's own rows, same run
    :header-rows: 1

@@ -514,7 +514,8 @@ run of commit b2927ea the slowest delay is 8.514 ns (ss_cold, 70 C, stored zero)
 read_margin at ff_hot, 0 C and vdd 1.42 V on the same tree gives 3.125 ns (stored one) and a release
 1.91 ns after RD, so rwlen now has 1.9 ns from the clock instead of 3.2 ns. With those three figures
 in the constraints, seq_flow (signoff sim on commit 90e9d2f) has its worst setup slack on rwlen,
-0.66 ns at the slow corner and 1.32 ns at the fast one, and the hold slacks are unchanged.
+0.66 ns at the slow corner and 1.32 ns at the fast one, and the hold slacks are unchanged. The
+clean-clone CI run of commit 5eba6d3 gives the same slacks.
 
 Read-noise estimate
 -------------------
@@ -931,7 +932,7 @@ Time reversal in the co-simulation at ss_cold
 The clean-clone CI run of commit b2927ea stopped macro_bounce at ss_cold with 'XSPICE time is behind
 vtime' and 'time reversal' in the Icarus shim at 1.240 us, ngspice 9.1 ps behind Icarus, so signoff
 gave bounce_bit_errors and bounce_bits_read no value there. The other four corners read 0 errors in
-576 bits, and macro_typical 0 in 576. A gap of 9.1 ps is far above the 1 ps precision of the
+576 bits, and macro_typical 0 in 576 (transistors, extracted sense amplifier). A gap of 9.1 ps is far above the 1 ps precision of the
 sequencer's timescale, so the two sides had lost step.
 
 d_cosim runs Icarus up to the end of each analog step that ngspice has accepted. When Icarus changes

@@ -121,7 +121,9 @@ the real-number model with the parameters of that run's block simulations at eac
 
 The flow's constraints were then brought to this design's read loop (rwlen within 1.9 ns of the
 clock, SDATA 3.125 to 8.514 ns after RD), and seq_flow run by signoff sim on commit 90e9d2f gives
-setup slacks of 0.66 ns slow and 1.32 ns fast, on rwlen, with the hold slacks unchanged.
+setup slacks of 0.66 ns slow and 1.32 ns fast, on rwlen, with the hold slacks unchanged, as does
+the clean-clone CI run of commit 5eba6d3 (SIGNOFF PASS for both configurations, every other figure
+equal to the run of 3d0b562, 78.3 minutes of wall time).
 
 The same run printed these figures, which the project's own rows in signoff/daylong.toml and
 signoff/sense_amp.toml hold:
