@@ -72,7 +72,7 @@ def rig():
         ".model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)",
         ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p)",
         ".model monitor dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=100p t_fall=100p)",
-        "* the sequencer's outputs leave 100 ps after the clock, a kit flop's clock-to-output delay at the",
+        "* the sequencer's outputs leave 100 ps after the clock, under a kit flop's clock-to-output delay at the",
         "* fast corner; d_cosim cuts back an analog step that ends later than that after an output, and at",
         "* 10 ps a cut step that failed left ngspice's time behind Icarus's (time reversal)",
         '.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/daylong_cosim.vvp"] delay=100p',
