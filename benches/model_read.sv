@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
-// one column's read of a stored one and a stored zero through the macro model
+// one column's read of a stored one, a stored zero and a weak one through the macro model
 module model_read;
+
+`include "model_read_levels.svh"
 
     logic [15:0] wwlen = '0, rwlen = '0, wdata = '0;
     logic        rd = 1'b0;
@@ -54,6 +56,20 @@ module model_read;
         if (zero_edge < rd_rise || sdata !== 16'h0000)
             $fatal(1, "the stored zero was not read: sdata %h", sdata);
         $display("model_access_zero_ns = %.4f", zero_edge - rd_rise - dut.rd_to_rwl_ns);
+
+        // word 2 holds the weak one, set on its storage nodes as the transistor bench sets them
+        for (int bit_index = 0; bit_index < 16; bit_index++)
+            dut.storage_v[2][bit_index] = weak_one_v;
+        read_word(2);
+        if (one_edge < rd_rise || sdata !== 16'hffff)
+            $fatal(1, "the weak one at %.4f V was not read: sdata %h", weak_one_v, sdata);
+        $display("model_access_weak_ns = %.4f", one_edge - rd_rise - dut.rd_to_rwl_ns);
+        $display("model_latch_input_weak_mv = %.4f",
+                 1e3 * (dut.bitline_fall_v(weak_one_v) - dut.reference_below_supply_v));
+
+        $display("model_bitline_clipped_one = %0d", dut.bitline_discharge_v(dut.one_written_v) > dut.supply_v);
+        $display("model_bitline_clipped_zero = %0d", dut.bitline_discharge_v(dut.zero_written_v) > dut.supply_v);
+        $display("model_bitline_clipped_weak = %0d", dut.bitline_discharge_v(weak_one_v) > dut.supply_v);
         $finish;
     end
 

@@ -1,9 +1,11 @@
 """Parameters of the macro model from block runs at one corner, and its access time against the transistors'.
 
 Every run is made here, in SIGNOFF_DIR, from the project's block decks with the corner's header and
-cells included in front of them. The model (rtl/daylong_model.sv) then reads a one and a zero in
-Icarus, and the column's transistor read (benches/model_column_read.sp) reads the same, from storage
-nodes at the written levels, at the same corner.
+cells included in front of them. The model (rtl/daylong_model.sv) then reads a one, a zero and a weak
+one in Icarus, and the column's transistor reads (benches/model_column_read.sp and
+benches/model_weak_read.sp) read the same storage levels at the same corner. The weak one is the
+storage level at which the transistors' latch input at SAE is small but on the right side, found by a
+search over the transistor reads of this corner.
 """
 
 import argparse
@@ -19,8 +21,9 @@ from measure.offset import (NgspiceSession, SearchError, SessionDecider, Simulat
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-READ_ALPHA = 1.3
-SN_LOW_V = 0.8
+# storage levels of the three read-current points; the model's law is referred to the middle one
+SN_LOW_V = 0.6
+SN_MID_V = 0.8
 SN_HIGH_V = 1.0
 SMALL_INPUT_MV = 20.0
 LARGE_INPUT_MV = 300.0
@@ -28,8 +31,16 @@ LARGE_INPUT_MV = 300.0
 # VREF as every bench drives it
 REFERENCE_BELOW_SUPPLY_V = 0.3
 
-# the floorplan's bitline wire: 16 cells at about 4 um pitch, 64 um of Metal2 at about 0.1 fF/um
+# the floorplan's bitline wire: 16 cells at about 4 um pitch, 64 um of Metal2 at about 0.1 fF/um.
+# It is typed here again, apart from spice/make_column.py, so that a slip in the column's wire
+# shows as a disagreement between the model and the transistors.
 BITLINE_WIRE_FF = 6.4
+
+# the weak one: its latch input (VREF - RBL at SAE) in the transistors must fall in this range,
+# and the search aims at its middle
+WEAK_INPUT_RANGE_MV = (30.0, 100.0)
+WEAK_INPUT_AIM_MV = 65.0
+WEAK_SEARCH_RUNS = 6
 
 
 def compose_deck(text, includes, replacements=()):
@@ -46,12 +57,33 @@ def compose_deck(text, includes, replacements=()):
     return f"{title}\n{head}{body}"
 
 
-def threshold_from_currents(current_low, current_high, sn_low=SN_LOW_V, sn_high=SN_HIGH_V, alpha=READ_ALPHA):
-    """Threshold of I = k (V_SN - V_T)^alpha through two measured points."""
-    if not 0 < current_low < current_high:
-        raise ValueError(f"read currents {current_low} and {current_high} do not rise with the storage node")
-    ratio = (current_high / current_low) ** (1 / alpha)
-    return (sn_high - ratio * sn_low) / (1 - ratio)
+def read_law(points):
+    """Threshold and exponent of I = k (V_SN - V_T)^alpha through three measured (V_SN, I) points.
+
+    The ratio ln(I2/I1) / ln(I3/I2) fixes V_T, found by bisection below the lowest point, and either
+    logarithm then gives alpha. Currents that do not rise, or that rise too evenly for a threshold
+    below the points, fail.
+    """
+    (v1, i1), (v2, i2), (v3, i3) = sorted(points)
+    if not (v1 < v2 < v3 and 0 < i1 < i2 < i3):
+        raise ValueError(f"read currents {i1}, {i2}, {i3} do not rise with the storage node")
+    wanted = math.log(i2 / i1) / math.log(i3 / i2)
+
+    def ratio(threshold):
+        return math.log((v2 - threshold) / (v1 - threshold)) / math.log((v3 - threshold) / (v2 - threshold))
+
+    # the ratio grows from the even spacing's (v2 - v1) / (v3 - v2) far below v1 without bound at v1
+    low, high = v1 - 100.0, v1 - 1e-9
+    if not ratio(low) < wanted < ratio(high):
+        raise ValueError(f"read currents {i1}, {i2}, {i3} fit no alpha-power law with a threshold below {v1} V")
+    for _ in range(200):
+        middle = (low + high) / 2
+        if ratio(middle) < wanted:
+            low = middle
+        else:
+            high = middle
+    threshold = (low + high) / 2
+    return threshold, math.log(i2 / i1) / math.log((v2 - threshold) / (v1 - threshold))
 
 
 def droop_slope_v(high_v, high_rate, low_v, low_rate):
@@ -105,6 +137,83 @@ def transistor_access(output):
     return access, lost
 
 
+def weak_access(output):
+    """Access time of the weak one and whether its read was lost, as transistor_access does for a one."""
+    supply = read_figure(output, "supply_v")
+    try:
+        return read_figure(output, "access_weak_ns"), False
+    except SimulationError:
+        level = read_figure(output, "weak_level_v")
+        if level < supply / 2:
+            return read_figure(output, "weak_window_ns"), True
+        raise SimulationError(f"no access time for the weak one, yet SDATA ends its read at {level:.3f} V")
+
+
+def model_latch_input_mv(parameters, sn_v):
+    """VREF - RBL at SAE in the model's equations, without the offset: I t / C less VREF's depth."""
+    threshold = parameters["read_threshold_v"]
+    if sn_v <= threshold:
+        current_a = 0.0
+    else:
+        current_a = 1e-6 * parameters["read_current_ua"] * (
+            (sn_v - threshold) / (parameters["read_current_sn_v"] - threshold)) ** parameters["read_alpha"]
+    bitline_ff = parameters["bitline_devices_ff"] + parameters["bitline_wire_ff"]
+    fall_v = min(current_a * parameters["rwl_to_sae_ns"] * 1e-9 / (bitline_ff * 1e-15), parameters["supply_v"])
+    return 1e3 * (fall_v - parameters["reference_below_supply_v"])
+
+
+def weak_start_v(parameters, aim_mv=WEAK_INPUT_AIM_MV):
+    """The storage level at which the model's latch input is aim_mv, by bisection between threshold and one."""
+    low, high = parameters["read_threshold_v"], parameters["one_written_v"]
+    if not model_latch_input_mv(parameters, low) < aim_mv < model_latch_input_mv(parameters, high):
+        raise SearchError(f"the model's latch input does not pass {aim_mv} mV between {low:.3f} and {high:.3f} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if model_latch_input_mv(parameters, middle) < aim_mv:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def find_weak_one(read, start_v, slope_mv_per_v, input_range_mv=WEAK_INPUT_RANGE_MV, aim_mv=WEAK_INPUT_AIM_MV,
+                  runs=WEAK_SEARCH_RUNS):
+    """The first storage level whose transistor latch input falls in input_range_mv.
+
+    read(sn_v) runs the transistors and returns (latch_input_mv, output). The first step takes the
+    model's slope, later ones the secant through the two latest runs, kept inside the levels that
+    bracket the aim once there are such. Returns the level, its output and the runs made.
+    """
+    low_mv, high_mv = input_range_mv
+    if not low_mv < aim_mv < high_mv or slope_mv_per_v <= 0:
+        raise SearchError(f"no weak-one search with aim {aim_mv} mV in {input_range_mv} and slope {slope_mv_per_v}")
+    tried = []
+    below, above = None, None
+    sn_v = start_v
+    for count in range(1, runs + 1):
+        latch_mv, output = read(sn_v)
+        tried.append((sn_v, latch_mv))
+        if low_mv <= latch_mv <= high_mv:
+            return sn_v, output, count
+        if latch_mv < aim_mv:
+            below = sn_v if below is None else max(below, sn_v)
+        else:
+            above = sn_v if above is None else min(above, sn_v)
+        if len(tried) >= 2 and tried[-1][1] != tried[-2][1]:
+            (v_a, l_a), (v_b, l_b) = tried[-2], tried[-1]
+            slope = (l_b - l_a) / (v_b - v_a)
+        else:
+            slope = slope_mv_per_v
+        step_v = sn_v + (aim_mv - latch_mv) / slope if slope > 0 else None
+        if below is not None and above is not None and (step_v is None or not below < step_v < above):
+            step_v = (below + above) / 2
+        elif step_v is None:
+            raise SearchError(f"the latch input does not rise with the storage level: {tried}")
+        sn_v = step_v
+    levels = ", ".join(f"{v:.4f} V: {mv:.1f} mV" for v, mv in tried)
+    raise SearchError(f"no weak one within {runs} runs ({levels})")
+
+
 def model_parameter_lines(parameters):
     return ",\n".join(f"        .{name} ({value:.6g})" for name, value in parameters.items()) + "\n"
 
@@ -124,8 +233,9 @@ class Corner:
 
 # the block runs that give the model's parameters: name, deck and the deck's replacements
 BLOCK_RUNS = [
-    ("cell_low", "benches/gc_cell_leakage.sp", ()),
-    ("cell_high", "benches/gc_cell_leakage.sp", [(f"vwbl4 wbl4_src 0 {SN_LOW_V}", f"vwbl4 wbl4_src 0 {SN_HIGH_V}")]),
+    ("cell", "benches/gc_cell_leakage.sp", ()),
+    ("cell_low", "benches/gc_cell_leakage.sp", [(f"vwbl4 wbl4_src 0 {SN_MID_V}", f"vwbl4 wbl4_src 0 {SN_LOW_V}")]),
+    ("cell_high", "benches/gc_cell_leakage.sp", [(f"vwbl4 wbl4_src 0 {SN_MID_V}", f"vwbl4 wbl4_src 0 {SN_HIGH_V}")]),
     ("leakage", "benches/model_leakage.sp", ()),
     ("timer", "benches/read_timer.sp", ()),
     ("latch_small", "benches/sa_decision.sp", ()),
@@ -136,9 +246,10 @@ BLOCK_RUNS = [
 
 def block_parameters(outputs, vdd):
     """The model's parameters from the outputs of the block runs, by run name."""
-    cell = outputs["cell_low"]
-    read_low = read_figure(cell, "read_ua")
-    read_high = read_figure(outputs["cell_high"], "read_ua")
+    cell = outputs["cell"]
+    read_mid = read_figure(cell, "read_ua")
+    threshold, alpha = read_law([(SN_LOW_V, read_figure(outputs["cell_low"], "read_ua")), (SN_MID_V, read_mid),
+                                 (SN_HIGH_V, read_figure(outputs["cell_high"], "read_ua"))])
     storage_ff = read_figure(cell, "c_sn_ff")
     droop_low = read_figure(cell, "droop_mv_per_us")
     write_device_pa = read_figure(cell, "write_device_leak_pa")
@@ -158,10 +269,10 @@ def block_parameters(outputs, vdd):
         "one_droop_wbl_high_mv_per_us": droop_low - write_device_pa / storage_ff,
         "one_droop_slope_v": slope,
         "zero_rise_wbl_high_mv_per_us": read_figure(cell, "zero_rise_mv_per_us"),
-        "read_current_ua": read_low,
-        "read_current_sn_v": SN_LOW_V,
-        "read_threshold_v": threshold_from_currents(read_low, read_high),
-        "read_alpha": READ_ALPHA,
+        "read_current_ua": read_mid,
+        "read_current_sn_v": SN_MID_V,
+        "read_threshold_v": threshold,
+        "read_alpha": alpha,
         "bitline_devices_ff": read_figure(outputs["bitline"], "bitline_devices_ff"),
         "bitline_wire_ff": BITLINE_WIRE_FF,
         "decision_small_ns": read_figure(outputs["latch_small"], "decision_nominal_ns"),
@@ -189,30 +300,55 @@ def column_read(corner, one_written_v):
                       [("@SN_ONE@", f"{one_written_v:.4f}"), ("@SN_ZERO@", "0")])
 
 
-def corner_runs(corner, fields, offset_steps, workers, with_column=True, session_factory=NgspiceSession):
-    """Every simulation of one corner, independent ones side by side in up to `workers` processes.
+def weak_read_search(corner, parameters):
+    """The transistors' weak one at this corner, starting where the model puts it."""
+    start_v = weak_start_v(parameters)
+    step_v = 0.005
+    slope = (model_latch_input_mv(parameters, start_v + step_v)
+             - model_latch_input_mv(parameters, start_v - step_v)) / (2 * step_v)
+    count = 0
 
-    The column's transistor read needs the written level of a one from cell_low (the first block
-    run) and is the longest run, so the pool is first filled with block runs only, and the column
-    takes the first worker that comes free after cell_low has finished. Returns the block outputs by
-    name, the offset and the column's output (None without the column).
+    def read(sn_v):
+        nonlocal count
+        count += 1
+        output = corner.run(f"weak_read_{count}", "benches/model_weak_read.sp", [("@SN_WEAK@", f"{sn_v:.4f}")])
+        return read_figure(output, "latch_input_mv"), output
+
+    return find_weak_one(read, start_v, slope)
+
+
+def corner_runs(corner, fields, offset_steps, workers, vdd, with_column=True, session_factory=NgspiceSession):
+    """Every simulation of one corner, independent ones side by side in up to `workers` threads.
+
+    The column's transistor read needs the written level of a one from the first block run and is
+    among the longest, so the pool is first filled with block runs only, and the column takes the
+    first worker that comes free after that run has finished. The weak one's search starts from the
+    model's parameters, once every block run is in. Returns the block outputs by name, the
+    parameters, the offset, the column's output and the weak one's (level, output, runs); the last
+    two are None without the column.
     """
     if workers < 1:
         raise ValueError(f"at least one worker is needed, not {workers}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         first = BLOCK_RUNS[:workers]
         runs = {name: pool.submit(corner.run, name, deck, replacements) for name, deck, replacements in first}
-        one_written_v = read_figure(runs["cell_low"].result(), "one_written_v")
+        one_written_v = read_figure(runs[BLOCK_RUNS[0][0]].result(), "one_written_v")
         column = pool.submit(column_read, corner, one_written_v) if with_column else None
         for name, deck, replacements in BLOCK_RUNS[len(first):]:
             runs[name] = pool.submit(corner.run, name, deck, replacements)
         offset = pool.submit(nominal_offset_mv, corner, fields, offset_steps, session_factory)
         outputs = {name: run.result() for name, run in runs.items()}
-        return outputs, offset.result(), column.result() if column else None
+        parameters = block_parameters(outputs, vdd)
+        weak = pool.submit(weak_read_search, corner, parameters) if with_column else None
+        return (outputs, parameters, offset.result(), column.result() if column else None,
+                weak.result() if weak else None)
 
 
-def run_icarus(workdir, bench, parameters, timeout=300):
+def run_icarus(workdir, bench, parameters, levels=None, timeout=300):
     (workdir / "model_parameters.svh").write_text(model_parameter_lines(parameters))
+    if levels is not None:
+        (workdir / f"{bench}_levels.svh").write_text(
+            "".join(f"    localparam real {name} = {value:.6g};\n" for name, value in levels.items()))
     sources = [ROOT / "benches" / f"{bench}.sv", ROOT / "rtl" / "daylong_model.sv"]
     if bench == "model_records":
         sources.append(ROOT / "rtl" / "daylong_sequencer.sv")
@@ -222,7 +358,42 @@ def run_icarus(workdir, bench, parameters, timeout=300):
         raise SimulationError(str(error)) from None
 
 
-def main(argv=None):
+VALUES = ("one", "zero", "weak")
+
+
+def compare(parameters, model, column, weak):
+    """The figures of the comparison, in print order, from the model's and the transistors' outputs."""
+    weak_v, weak_output, weak_runs = weak
+    model_ns = {value: read_figure(model, f"model_access_{value}_ns") for value in VALUES}
+    transistor_ns, lost = transistor_access(column)
+    transistor_ns["weak"], weak_lost = weak_access(weak_output)
+    if weak_lost:
+        lost.add("weak")
+
+    transistor_input_mv = read_figure(weak_output, "latch_input_mv")
+    model_input_mv = read_figure(model, "model_latch_input_weak_mv")
+    figures = {"weak_one_v": weak_v, "weak_search_runs": weak_runs}
+    for value in VALUES:
+        figures[f"model_access_{value}_ns"] = model_ns[value]
+        if value not in transistor_ns:
+            continue
+        if value in lost:
+            figures[f"transistor_read_lost_{value}"] = 1
+            figures[f"transistor_access_{value}_bound_ns"] = transistor_ns[value]
+        else:
+            figures[f"transistor_access_{value}_ns"] = transistor_ns[value]
+    for value in VALUES:
+        figures[f"model_bitline_clipped_{value}"] = int(read_figure(model, f"model_bitline_clipped_{value}"))
+    figures["transistor_latch_input_weak_mv"] = transistor_input_mv
+    figures["model_latch_input_weak_mv"] = model_input_mv
+    figures["latch_input_error_mv"] = abs(model_input_mv - transistor_input_mv)
+    figures["model_access_ns"] = max(model_ns.values())
+    figures["transistor_access_ns"] = max(transistor_ns.values())
+    figures["access_error_pct"] = access_error_pct(model_ns, transistor_ns, lost)
+    return figures, lost
+
+
+def main(argv=None, runner=run_ngspice, session_factory=NgspiceSession, icarus_runner=run_icarus):
     parser = argparse.ArgumentParser(prog="python3 -m measure.model",
                                      description="macro model against the transistors at one corner")
     parser.add_argument("--offset-steps", type=int, default=8)
@@ -240,45 +411,38 @@ def main(argv=None):
                     / "sg13g2_stdcell.spice")
         vdd = float(required("SIGNOFF_VDD"))
         write_spiceinit(workdir, required("PDK_ROOT"))
-        corner = Corner(workdir, header, netlist, stdcells)
+        corner = Corner(workdir, header, netlist, stdcells, runner)
         fields = {"HEADER": header, "NETLIST": netlist, "STDCELLS": stdcells}
 
-        outputs, offset_mv, column = corner_runs(corner, fields, arguments.offset_steps, arguments.workers,
-                                                 with_column=not arguments.records)
-        parameters = block_parameters(outputs, vdd)
+        _, parameters, offset_mv, column, weak = corner_runs(corner, fields, arguments.offset_steps,
+                                                             arguments.workers, vdd,
+                                                             with_column=not arguments.records,
+                                                             session_factory=session_factory)
         parameters["offset_mv"] = offset_mv
         for name, value in parameters.items():
             print(f"{name} = {value:.6g}")
 
         if arguments.records:
-            output = run_icarus(workdir, "model_records", parameters, timeout=1800)
+            output = icarus_runner(workdir, "model_records", parameters, timeout=1800)
             print(output.strip())
             return 0
 
-        model = run_icarus(workdir, "model_read", parameters)
-        model_ns = {value: read_figure(model, f"model_access_{value}_ns") for value in ("one", "zero")}
-
-        transistor_ns, lost = transistor_access(column)
-        error_pct = access_error_pct(model_ns, transistor_ns, lost)
+        model = icarus_runner(workdir, "model_read", parameters, levels={"weak_one_v": weak[0]})
+        figures, lost = compare(parameters, model, column, weak)
     except (SimulationError, SearchError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for value in ("one", "zero"):
-        print(f"model_access_{value}_ns = {model_ns[value]:.4f}")
-        if value not in transistor_ns:
+    for value in VALUES:
+        if value in lost:
+            print(f"model: the transistors lost the read of the {value}; their access is longer than its window",
+                  file=sys.stderr)
+        elif f"model_access_{value}_ns" in figures and value != "weak" and \
+                f"transistor_access_{value}_ns" not in figures and value not in lost:
             print(f"model: the transistors' read of a {value} had no edge to time after the lost one",
                   file=sys.stderr)
-        elif value in lost:
-            print(f"model: the transistors lost the read of a {value}; their access is longer than its window",
-                  file=sys.stderr)
-            print(f"transistor_read_lost_{value} = 1")
-            print(f"transistor_access_{value}_bound_ns = {transistor_ns[value]:.4f}")
-        else:
-            print(f"transistor_access_{value}_ns = {transistor_ns[value]:.4f}")
-    print(f"model_access_ns = {max(model_ns.values()):.4f}")
-    print(f"transistor_access_ns = {max(transistor_ns.values()):.4f}")
-    print(f"access_error_pct = {error_pct:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

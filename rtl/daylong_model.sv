@@ -70,10 +70,14 @@ module daylong_model #(
                * (((sn_v - read_threshold_v) / (read_current_sn_v - read_threshold_v)) ** read_alpha);
     endfunction
 
-    // bitline fall of a cell by SAE, dv = I t / C
+    // bitline fall of a cell by SAE, dv = I t / C, which the bitline's ground ends at the supply
+    function automatic real bitline_discharge_v(input real sn_v);
+        return read_current_a(sn_v) * rwl_to_sae_ns * 1e-9 / (bitline_ff * 1e-15);
+    endfunction
+
     function automatic real bitline_fall_v(input real sn_v);
         real fall;
-        fall = read_current_a(sn_v) * rwl_to_sae_ns * 1e-9 / (bitline_ff * 1e-15);
+        fall = bitline_discharge_v(sn_v);
         return (fall > supply_v) ? supply_v : fall;
     endfunction
 
