@@ -28,6 +28,22 @@ def test_errors_are_counted_bit_by_bit(capsys):
     assert "bits_read = 48" in out
 
 
+def test_bits_are_sampled_in_the_middle_of_the_check_pulse(capsys):
+    # seen differs from expect everywhere but 15 to 24 ns of each cycle, around the 19.5 ns middle
+    status, out = run("bits_settling.txt", capsys)
+    assert status == 0
+    assert "bit_errors = 0" in out
+    assert "bits_read = 32" in out
+
+
+def test_a_wrong_word_at_the_sampling_instant_is_counted(capsys):
+    # the twin, wrong from 15 to 24 ns only
+    status, out = run("bits_settling_wrong.txt", capsys)
+    assert status == 0
+    assert "bit_errors = 3" in out
+    assert "bits_read = 32" in out
+
+
 def test_unfinished_run_still_counts_what_was_read():
     result = bit_errors.count(read_table(CASES / "bits_unfinished.txt"))
     assert result == {"bit_errors": 0, "bits_read": 16, "finished": False}
