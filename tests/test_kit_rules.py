@@ -11,8 +11,10 @@ from measure import kit_rules
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 ACTIV = (1, 0)
+NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
+DIGISUB = (60, 0)
 METAL1 = (8, 0)
 METALN = {"metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0)}
 TOPMETAL2 = (134, 0)
@@ -98,6 +100,31 @@ def test_psd_over_nwell_is_no_tie(tmp_path):
     assert worst_um == math.inf
 
 
+@pytest.mark.parametrize("right, violations, worst_um", [(21.01, 1, 20.01), (20.99, 0, 19.99)])
+def test_area_just_beyond_20_um_fails(tmp_path, right, violations, worst_um):
+    found, worst = lu_b_of(tmp_path, TIE + nplus(3, right))
+    assert found == violations
+    assert worst == pytest.approx(worst_um, abs=0.005)
+
+
+@pytest.mark.parametrize("blocked, violations, worst_um", [(True, 0, 18.0), (False, 1, 25.0)])
+def test_nsd_block_is_no_nplus(tmp_path, blocked, violations, worst_um):
+    # the block leaves N+ from 3 to 19 um of a strip that reaches 26 um
+    boxes = TIE + nplus(3, 26) + ([(NSD_BLOCK, (19, -1, 27, 2))] if blocked else [])
+    found, worst = lu_b_of(tmp_path, boxes)
+    assert found == violations
+    assert worst == pytest.approx(worst_um, abs=0.02)
+
+
+@pytest.mark.parametrize("digisub, violations", [(True, 2), (False, 1)])
+def test_digisub_edge_splits_an_area(tmp_path, digisub, violations):
+    # as in the kit's deck, the edge of DigiSub is a gap in PWell, so a far area across it counts twice
+    boxes = TIE + nplus(26, 30) + ([(DIGISUB, (28, -5, 40, 5))] if digisub else [])
+    found, worst = lu_b_of(tmp_path, boxes)
+    assert found == violations
+    assert worst == pytest.approx(29.0, abs=0.02)
+
+
 # wide-metal spacing
 def pair(layer, width, run, space):
     return [(layer, (0, 0, run, width)), (layer, (0, width + space, run, 2 * width + space))]
@@ -156,6 +183,33 @@ def test_topmetal2_wide_lines(tmp_path, space, expected):
 def test_topmetal2_inductor_is_not_wide(tmp_path):
     boxes = pair(TOPMETAL2, 6, 60, 4.0) + [(IND, (-1, -1, 61, 17))]
     assert spacing_of(tmp_path, boxes)["topmetal2"] == 0
+
+
+# a wide line and a narrow one facing it over the run
+def facing(layer, width, run, space):
+    return [(layer, (-1, -width, run + 1, 0)), (layer, (0, space, run, space + 0.2))]
+
+
+# name, layer, wider than, run above, space in um
+RULES = [("metal1", METAL1, 0.30, 1.0, 0.22), ("metal1", METAL1, 10.0, 10.0, 0.60)]
+RULES += [(name, layer, width, run, space) for name, layer in sorted(METALN.items())
+          for width, run, space in [(0.39, 1.0, 0.24), (10.0, 10.0, 0.60)]]
+RULES += [("topmetal2", TOPMETAL2, 5.0, 50.0, 5.0)]
+
+# signs of the steps from each threshold, 5 nm each, so a threshold moved by 10 nm fails one case
+STEPS = {"flagged": (1, 1, -1, 1), "narrow": (-1, 1, -1, 0), "short": (1, -1, -1, 0), "spaced": (1, 1, 1, 0)}
+
+
+@pytest.mark.parametrize("case", sorted(STEPS))
+@pytest.mark.parametrize("name, layer, width, run, space", RULES,
+                         ids=[f"{rule[0]}-{rule[2]:g}" for rule in RULES])
+def test_each_rule_at_its_thresholds(tmp_path, case, name, layer, width, run, space):
+    width_sign, run_sign, space_sign, expected = STEPS[case]
+    step = 0.005
+    boxes = facing(layer, width + width_sign * step, run + run_sign * step, space + space_sign * step)
+    counts = spacing_of(tmp_path, boxes)
+    assert counts[name] == expected
+    assert sum(counts.values()) == expected
 
 
 # command line
