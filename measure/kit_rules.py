@@ -152,17 +152,46 @@ def wide_metal_space(layout, cell):
     return counts
 
 
+def subcircuit_ports(path, cell_name):
+    if not os.path.isfile(path):
+        raise LayoutError(f"no such file: {path}")
+    lines = []
+    for line in open(path, encoding="utf-8", errors="replace"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell_name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise LayoutError(f"no subcircuit {cell_name} in {path}")
+
+
+def labels(layout, cell):
+    found = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.add(shape.text_string.upper())
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.kit_rules",
                                      description="measure LU.b and the wide-metal spacing rules of SG13G2 on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check, by default the only top cell")
+    parser.add_argument("--netlist", help="SPICE netlist whose subcircuit of the cell's name gives the ports to find labelled")
     arguments = parser.parse_args(argv)
 
     try:
         layout, cell = load(arguments.gds, arguments.cell)
         violations, worst_um = lu_b(layout, cell)
         spacing = wide_metal_space(layout, cell)
+        if arguments.netlist:
+            ports = subcircuit_ports(arguments.netlist, cell.name)
+            unlabelled = [port for port in ports if port.upper() not in labels(layout, cell)]
     except LayoutError as error:
         print(f"kit_rules: {error}", file=sys.stderr)
         return 1
@@ -172,6 +201,10 @@ def main(argv=None):
     print(f"wide_metal_space_violations = {sum(spacing.values())}")
     for name, count in spacing.items():
         print(f"wide_metal_space_violations_{name} = {count}")
+    if arguments.netlist:
+        print(f"unlabelled_ports = {len(unlabelled)}")
+        for port in unlabelled:
+            print(f"unlabelled: {port}", file=sys.stderr)
     return 0
 
 

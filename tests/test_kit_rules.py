@@ -264,3 +264,50 @@ def test_layout_without_shapes_fails(tmp_path):
 
 def test_missing_cell_fails(tmp_path):
     assert refused(run(write_gds(tmp_path / "lu.gds", TIE), "--cell", "NOCELL"))
+
+
+# port labels against the netlist
+def labelled_gds(path, names):
+    layout = kdb.Layout()
+    cell = layout.create_cell("block")
+    cell.shapes(layout.layer(*METAL1)).insert(kdb.DBox(0, 0, 5, 5))
+    label_layer = layout.layer(8, 25)
+    for index, name in enumerate(names):
+        cell.shapes(label_layer).insert(kdb.DText(name, index * 0.5, 0.5))
+    layout.write(str(path))
+    return str(path)
+
+
+def netlist(path, body):
+    path.write_text(body)
+    return str(path)
+
+
+def test_every_port_labelled(tmp_path):
+    gds = labelled_gds(tmp_path / "a.gds", ["IN", "OUT", "VDD", "VSS"])
+    spice = netlist(tmp_path / "a.spice", ".subckt block IN OUT\n+ VDD VSS\nm1 OUT IN VSS VSS n\n.ends\n")
+    result = run(gds, "--netlist", spice)
+    assert result.returncode == 0
+    assert "unlabelled_ports = 0" in result.stdout
+
+
+def test_missing_labels_are_counted(tmp_path):
+    gds = labelled_gds(tmp_path / "b.gds", ["IN", "VSS"])
+    spice = netlist(tmp_path / "b.spice", ".subckt block IN OUT VDD VSS\n.ends\n")
+    result = run(gds, "--netlist", spice)
+    assert "unlabelled_ports = 2" in result.stdout
+    assert "OUT" in result.stderr and "VDD" in result.stderr
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    gds = labelled_gds(tmp_path / "c.gds", ["IN"])
+    spice = netlist(tmp_path / "c.spice", ".subckt other IN\n.ends\n")
+    result = run(gds, "--netlist", spice)
+    assert result.returncode != 0
+    assert "unlabelled_ports" not in result.stdout
+
+
+def test_missing_netlist_fails(tmp_path):
+    gds = labelled_gds(tmp_path / "d.gds", ["IN"])
+    result = run(gds, "--netlist", str(tmp_path / "none.spice"))
+    assert result.returncode != 0
