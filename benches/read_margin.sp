@@ -66,6 +66,12 @@ echo sae_zero_ns = $&sae_zero_ns
 echo sdata_one_ns = $&sdata_one_ns
 echo sdata_zero_ns = $&sdata_zero_ns
 
+* the read loop's bounds in flow/daylong_sequencer.sdc
+let rd_to_sdata_max_ns = max(sdata_one_ns, sdata_zero_ns)
+let rd_to_sdata_min_ns = min(sdata_one_ns, sdata_zero_ns)
+echo rd_to_sdata_max_ns = $&rd_to_sdata_max_ns
+echo rd_to_sdata_min_ns = $&rd_to_sdata_min_ns
+
 * SDATA settled before SAE ends, SDATA before the next rising edge less the register's setup,
 * and the timer re-armed (release chain and end signal back) before the next RD
 meas tran sae_one_fall when v(sae)=$&half fall=1 td=65n

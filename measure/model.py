@@ -21,10 +21,11 @@ from measure.offset import (NgspiceSession, SearchError, SessionDecider, Simulat
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# storage levels of the three read-current points; the model's law is referred to the middle one
-SN_LOW_V = 0.6
-SN_MID_V = 0.8
-SN_HIGH_V = 1.0
+# storage levels of the three read-current points, around the weak ones of every corner (0.58 to
+# 0.76 V); the model's law is referred to the middle one
+SN_LOW_V = 0.55
+SN_MID_V = 0.7
+SN_HIGH_V = 0.85
 SMALL_INPUT_MV = 20.0
 LARGE_INPUT_MV = 300.0
 
@@ -234,8 +235,8 @@ class Corner:
 # the block runs that give the model's parameters: name, deck and the deck's replacements
 BLOCK_RUNS = [
     ("cell", "benches/gc_cell_leakage.sp", ()),
-    ("cell_low", "benches/gc_cell_leakage.sp", [(f"vwbl4 wbl4_src 0 {SN_MID_V}", f"vwbl4 wbl4_src 0 {SN_LOW_V}")]),
-    ("cell_high", "benches/gc_cell_leakage.sp", [(f"vwbl4 wbl4_src 0 {SN_MID_V}", f"vwbl4 wbl4_src 0 {SN_HIGH_V}")]),
+    ("cell_read", "benches/model_cell_read.sp", [("@SN_LOW@", f"{SN_LOW_V}"), ("@SN_MID@", f"{SN_MID_V}"),
+                                                 ("@SN_HIGH@", f"{SN_HIGH_V}")]),
     ("leakage", "benches/model_leakage.sp", ()),
     ("timer", "benches/read_timer.sp", ()),
     ("latch_small", "benches/sa_decision.sp", ()),
@@ -247,9 +248,10 @@ BLOCK_RUNS = [
 def block_parameters(outputs, vdd):
     """The model's parameters from the outputs of the block runs, by run name."""
     cell = outputs["cell"]
-    read_mid = read_figure(cell, "read_ua")
-    threshold, alpha = read_law([(SN_LOW_V, read_figure(outputs["cell_low"], "read_ua")), (SN_MID_V, read_mid),
-                                 (SN_HIGH_V, read_figure(outputs["cell_high"], "read_ua"))])
+    reads = outputs["cell_read"]
+    read_mid = read_figure(reads, "read_mid_ua")
+    threshold, alpha = read_law([(SN_LOW_V, read_figure(reads, "read_low_ua")), (SN_MID_V, read_mid),
+                                 (SN_HIGH_V, read_figure(reads, "read_high_ua"))])
     storage_ff = read_figure(cell, "c_sn_ff")
     droop_low = read_figure(cell, "droop_mv_per_us")
     write_device_pa = read_figure(cell, "write_device_leak_pa")

@@ -210,7 +210,7 @@ def test_corner_runs_without_the_column(tmp_path):
     assert not [name for name in corner.started if name.startswith(("column_read", "weak_read"))]
 
 
-@pytest.mark.parametrize("fail", ["cell", "cell_low", "bitline", "column_read", "weak_read_1"])
+@pytest.mark.parametrize("fail", ["cell", "cell_read", "bitline", "column_read", "weak_read_1"])
 def test_a_failed_run_fails_the_corner(tmp_path, fail):
     with pytest.raises(SimulationError, match=fail):
         corner_runs(FakeCorner(tmp_path, fail), FIELDS, 4, 3, 1.2, session_factory=FakeSession(1.0))
@@ -231,8 +231,7 @@ read_ua = {read}
 """
 BLOCKS = {
     "cell": CELL.format(read=40.0),
-    "cell_low": CELL.format(read=40.0 * (0.1 / 0.3) ** 1.5),
-    "cell_high": CELL.format(read=40.0 * (0.5 / 0.3) ** 1.5),
+    "cell_read": f"read_low_ua = {40.0 * (0.05 / 0.2) ** 1.5}\nread_mid_ua = 40.0\nread_high_ua = {40.0 * (0.35 / 0.2) ** 1.5}\n",
     "leakage": "high_level_v = 1.1\ndroop_high_level_mv_per_us = 2.0\nlow_level_v = 0.9\ndroop_low_level_mv_per_us = 0.5\n",
     "timer": "rwl_ns = 2.5\nsae_ns = 3.7\n",
     "latch_small": "decision_nominal_ns = 0.9\n",
@@ -247,7 +246,7 @@ def test_block_parameters_of_known_blocks():
     assert parameters["one_droop_wbl_low_mv_per_us"] == pytest.approx(2.0)
     assert parameters["one_droop_wbl_high_mv_per_us"] == pytest.approx(1.2)
     assert parameters["one_droop_slope_v"] == pytest.approx(0.2 / math.log(4.0))
-    assert parameters["read_current_ua"] == pytest.approx(40.0)
+    assert parameters["read_current_ua"] == pytest.approx(40.0) and parameters["read_current_sn_v"] == 0.7
     assert parameters["read_threshold_v"] == pytest.approx(0.5, abs=1e-6)
     assert parameters["read_alpha"] == pytest.approx(1.5, abs=1e-6)
     assert parameters["rd_to_rwl_ns"] == pytest.approx(2.5)
@@ -256,7 +255,7 @@ def test_block_parameters_of_known_blocks():
     assert parameters["bitline_devices_ff"] == 53.6 and parameters["supply_v"] == 1.2
 
 
-@pytest.mark.parametrize("run, figure", [("cell_high", "read_ua"), ("timer", "sae_ns"), ("leakage", "low_level_v"),
+@pytest.mark.parametrize("run, figure", [("cell_read", "read_high_ua"), ("timer", "sae_ns"), ("leakage", "low_level_v"),
                                          ("cell", "write_device_leak_pa")])
 def test_block_parameters_need_every_figure(run, figure):
     outputs = dict(BLOCKS)
