@@ -117,17 +117,35 @@ module seq_reset;
             ready_edge_errors++;
     endtask
 
-    // wait for a cycle of the given operation, to reset in the middle of it
+    // Wait for a cycle of the given operation, told from the ports alone so that the
+    // routed netlist runs the same test. A request is taken at an edge where READY and
+    // REQ are high, and every other pulse of RD or WWLEN belongs to a refresh.
+    function automatic string cycle_kind(input logic taken, input logic write);
+        logic read_pulse, write_pulse;
+        read_pulse  = rd === 1'b1 && !$isunknown(rwlen) && $countones(rwlen) == 1 && wwlen === '0;
+        write_pulse = rd === 1'b0 && !$isunknown(wwlen) && $countones(wwlen) == 1 && rwlen === '0;
+        if (read_pulse)
+            return taken ? (write ? "" : "READ") : "REFRESH_READ";
+        if (write_pulse)
+            return taken ? (write ? "WRITE" : "") : "REFRESH_WRITE";
+        return "";
+    endfunction
+
     task automatic find_cycle(input string operation);
-        int cycles;
+        int   cycles;
+        logic taken, write;
         cycles = 0;
         do begin
+            @(negedge clk);
+            #(PERIOD / 2 - 1.0);
+            taken = ready === 1'b1 && req === 1'b1;
+            write = we;
             @(posedge clk);
             #0.5;
             cycles++;
             if (cycles > 1000)
                 $fatal(1, "no %s cycle within 1000 cycles", operation);
-        end while (sequencer.operation.name() != operation);
+        end while (cycle_kind(taken, write) != operation);
     endtask
 
     // operation, time into its cycle (0.5 ns after its rising edge), and
@@ -136,6 +154,14 @@ module seq_reset;
                                "REFRESH_READ", "REFRESH_WRITE", "REFRESH_WRITE", "REFRESH_WRITE"};
     real   offsets    [11] = '{3.5, 12.0, 19.5, 2.0, 9.3, 19.5, 4.0, 19.5, 1.5, 13.7, 19.5};
     real   holds      [11] = '{5.0, 47.0, 26.3, 3.2, 66.6, 117.7, 8.0, 33.1, 14.0, 2.5, 61.0};
+
+    // The clock is stopped high inside a pulse of RD or WWLEN, where only the reset of
+    // the clock gate's latch can end the pulse. The last case releases the reset while
+    // the clock is still stopped.
+    string stopped_operations [4] = '{"READ", "WRITE", "REFRESH_READ", "REFRESH_WRITE"};
+    real   stopped_offsets    [4] = '{6.0, 31.5, 2.2, 12.0};
+    real   stopped_holds      [4] = '{50.0, 20.0, 83.4, 40.0};
+    bit    released_stopped   [4] = '{1'b0, 1'b0, 1'b0, 1'b1};
 
     int seed = 20240611;
 
@@ -153,6 +179,24 @@ module seq_reset;
             find_cycle(operations[index]);
             #(offsets[index]) assert_reset();
             #(holds[index]) release_reset();
+            repeat (60) @(posedge clk);
+        end
+
+        // reset with the clock stopped high
+        foreach (stopped_operations[index]) begin
+            find_cycle(stopped_operations[index]);
+            #1.5 clock_running = 1'b0;
+            #(stopped_offsets[index]) assert_reset();
+            #(stopped_holds[index]);
+            if (released_stopped[index]) begin
+                fork
+                    #25 clock_running = 1'b1;
+                join_none
+            end else begin
+                clock_running = 1'b1;
+                #20;
+            end
+            release_reset();
             repeat (60) @(posedge clk);
         end
 
