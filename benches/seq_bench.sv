@@ -71,29 +71,27 @@ module seq_bench;
     int          access_word = 0;
     logic [15:0] access_data = '0;
     realtime     cycle_start = 0.0;
-    logic        running = 1'b0, awake = 1'b0, taken = 1'b0;
+    logic        checking = 1'b0, running = 1'b0, awake = 1'b0, taken = 1'b0;
     int          refresh_word = -1;
 
-    // DOUT is loaded at the edge that ends the read cycle and sampled here at
-    // the edge after that, and must then hold until the next read's load
-    logic        dout_known = 1'b0, dout_fresh = 1'b0;
+    // DOUT holds its reset value until the first read. It is loaded at the edge
+    // that ends the read cycle, sampled here at the edge after that, and must then
+    // hold until the next read's load.
+    logic        dout_fresh = 1'b0;
     logic [15:0] dout_expected = '0;
 
     always @(posedge clk) begin
-        if (running) begin
+        if (checking) begin
             if (ready !== 1'b0 && ready !== 1'b1)
                 fail("READY unknown");
 
-            if (dout_known) begin
-                if (dout !== dout_expected)
-                    fail($sformatf("DOUT %h, expected %h", dout, dout_expected));
-                if (dout_fresh)
-                    reads_checked++;
-                dout_fresh = 1'b0;
-            end
+            if (dout !== dout_expected)
+                fail($sformatf("DOUT %h, expected %h", dout, dout_expected));
+            if (dout_fresh)
+                reads_checked++;
+            dout_fresh = 1'b0;
             if (operation == READ) begin
                 dout_expected = access_data;
-                dout_known    = 1'b1;
                 dout_fresh    = 1'b1;
             end
 
@@ -116,6 +114,7 @@ module seq_bench;
             end else if (operation == REFRESH_READ) begin
                 operation   = REFRESH_WRITE;
                 access_word = refresh_word;
+                access_data = sdata;
             end else if (ready === 1'b0 && awake) begin
                 operation = REFRESH_READ;
             end else begin
@@ -178,7 +177,7 @@ module seq_bench;
             one_hot_word = -1;
     endfunction
 
-    always @(posedge clk) if (running) begin
+    always @(posedge clk) if (checking) begin
         #5;
         case (operation)
             READ: begin
@@ -196,9 +195,10 @@ module seq_bench;
                     fail($sformatf("refresh read: RD %b RWLEN %h WWLEN %h", rd, rwlen, wwlen));
             end
             REFRESH_WRITE: begin
-                if (access_word < 0 || rd !== 1'b0 || rwlen !== '0 || wwlen !== 16'(1) << access_word)
-                    fail($sformatf("refresh write-back of word %0d: RD %b RWLEN %h WWLEN %h",
-                                   access_word, rd, rwlen, wwlen));
+                if (access_word < 0 || rd !== 1'b0 || rwlen !== '0 || wwlen !== 16'(1) << access_word ||
+                    wdata !== access_data)
+                    fail($sformatf("refresh write-back of %h to word %0d: RD %b RWLEN %h WWLEN %h WDATA %h",
+                                   access_data, access_word, rd, rwlen, wwlen, wdata));
                 else begin
                     if (written[access_word] && wdata !== memory[access_word])
                         fail($sformatf("refresh write-back of word %0d: WDATA %h, expected %h",
@@ -215,6 +215,8 @@ module seq_bench;
         #10;
         if (rd !== 1'b0 || wwlen !== '0)
             fail($sformatf("second half: RD %b WWLEN %h", rd, wwlen));
+        if ((operation == WRITE || operation == REFRESH_WRITE) && wdata !== access_data)
+            fail($sformatf("WDATA %h after the write wordline, expected %h", wdata, access_data));
 
         #4;
         if (rd_rises != ((operation == READ || operation == REFRESH_READ) ? 1 : 0) ||
@@ -266,6 +268,7 @@ module seq_bench;
         void'($urandom(seed));
 
         #5 rst_n = 1'b0;
+        checking = 1'b1;
         #(3 * PERIOD + 1.0) rst_n = 1'b1;
         run_start = $realtime;
         for (int word = 0; word < WORDS; word++)
