@@ -1,24 +1,38 @@
 """Compile and run an Icarus Verilog bench, and fail whatever it leaves unfinished.
 
 `python3 -m measure.icarus BENCH`, from the project's root with SIGNOFF_DIR set, runs one of the
-sequencer's benches there and prints its log, whose figures signoff reads. measure.model runs the
-model's benches through run_bench() as well.
+sequencer's benches there on the RTL and prints its log, whose figures signoff reads.
+`python3 -m measure.icarus --netlist FILE --out DIR` runs both benches on a gate-level netlist of
+the sequencer with the kit's cell models, and prints their figures as gate_NAME (seq_flow does this
+on the routed netlist). measure.model runs the model's benches through run_bench() as well.
 """
 
+import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
 from measure.figures import FigureError, read_figure
 
-# the sequencer's command benches: the sources beside the bench, and the figures each must print once
+SEQUENCER = "rtl/daylong_sequencer.sv"
+
+# the sequencer's command benches: the sources beside the bench and the sequencer, and the figures
+# each must print once
 BENCHES = {
-    "seq_reset": (["rtl/daylong_sequencer.sv"], ["unknown_outputs", "x_bits", "z_bits"]),
-    "seq_bench": (["rtl/daylong_sequencer.sv", "rtl/daylong_model.sv"],
-                  ["failures", "max_refresh_interval_us", "reads_checked"]),
+    "seq_reset": ([], ["unknown_outputs", "x_bits", "z_bits", "reset_value_errors", "ready_edge_errors"]),
+    "seq_bench": (["rtl/daylong_model.sv"], ["failures", "max_refresh_interval_us", "reads_checked"]),
 }
+
+# figures of the gate-level runs, printed with the prefix gate_
+GATE_FIGURES = {
+    "seq_bench": ["failures"],
+    "seq_reset": ["unknown_outputs", "reset_value_errors", "ready_edge_errors"],
+}
+
+CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 
 FAILED_LINE = re.compile(r"^(?:ERROR|FATAL).*$|^.*: \$stop called.*$", re.MULTILINE)
 
@@ -67,27 +81,69 @@ def run_bench(workdir, bench, sources, figures=(), include_dirs=(), timeout=900)
     return output
 
 
+def cell_models():
+    folder = pathlib.Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    models = [folder / name for name in CELL_MODELS]
+    for path in models:
+        if not path.is_file():
+            raise IcarusError(f"no cell model {path}")
+    return models
+
+
+def run_gate_level(workdir, netlist, models, timeout=900):
+    """Run every bench of GATE_FIGURES on the netlist, and return {gate_NAME: value} and the CPU seconds.
+
+    The kit's models are zero-delay in Icarus, which skips their specify blocks, so these runs check
+    function only. A cell without a model fails the compile.
+    """
+    netlist = pathlib.Path(netlist)
+    if not netlist.is_file():
+        raise IcarusError(f"no netlist {netlist}")
+    found, seconds = {}, 0.0
+    for bench, names in GATE_FIGURES.items():
+        sources, figures = BENCHES[bench]
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        output = run_bench(workdir, bench, [f"benches/{bench}.sv", *sources, netlist, *models], figures, timeout=timeout)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        for name in names:
+            found[f"gate_{name}"] = read_figure(output, name)
+    return found, seconds
+
+
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m measure.icarus {{{','.join(BENCHES)}}}", file=sys.stderr)
+    parser = argparse.ArgumentParser(prog="python3 -m measure.icarus")
+    parser.add_argument("bench", nargs="?", choices=sorted(BENCHES))
+    parser.add_argument("--netlist", help="gate-level netlist of the sequencer, for both benches")
+    parser.add_argument("--out", help="run folder of the gate-level runs")
+    arguments = parser.parse_args(argv)
+    if (arguments.bench is None) == (arguments.netlist is None) or (arguments.netlist is None) != (arguments.out is None):
+        parser.print_usage(sys.stderr)
         return 2
-    bench = arguments[0]
-    run_dir = os.environ.get("SIGNOFF_DIR")
+    run_dir = arguments.out or os.environ.get("SIGNOFF_DIR")
     if not run_dir:
         print("icarus: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    sources, figures = BENCHES[bench]
+    bench = arguments.bench
     try:
         limit = float(os.environ.get("ICARUS_TIME_LIMIT", "900"))
-        output = run_bench(run_dir, bench, [f"benches/{bench}.sv"] + sources, figures, timeout=limit)
+        if arguments.netlist:
+            found, seconds = run_gate_level(run_dir, arguments.netlist, cell_models(), timeout=limit)
+        else:
+            sources, figures = BENCHES[bench]
+            output = run_bench(run_dir, bench, [f"benches/{bench}.sv", SEQUENCER, *sources], figures, timeout=limit)
     except (IcarusError, OSError, ValueError) as error:
         log = pathlib.Path(run_dir) / f"{bench}.log"
-        if log.is_file():
+        if bench and log.is_file():
             print(log.read_text(), end="", file=sys.stderr)
         print(f"icarus: {error}", file=sys.stderr)
         return 1
-    print(output, end="")
+    if arguments.netlist:
+        print(f"gate-level runs of {', '.join(GATE_FIGURES)}: {seconds:.1f} s of CPU")
+        for name, value in found.items():
+            print(f"{name} = {value:g}")
+    else:
+        print(output, end="")
     return 0
 
 

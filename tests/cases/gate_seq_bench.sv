@@ -1,0 +1,15 @@
+`timescale 1ns / 1ps
+
+module seq_bench;
+    wire [3:0] code;
+
+    daylong_sequencer sequencer (.code(code));
+
+    initial begin
+        #10;
+        $display("failures = %0d", code);
+        $display("max_refresh_interval_us = 7.6800");
+        $display("reads_checked = 100");
+        $finish;
+    end
+endmodule

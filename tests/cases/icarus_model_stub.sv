@@ -1,0 +1,2 @@
+module daylong_model;
+endmodule
