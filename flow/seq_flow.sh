@@ -13,7 +13,7 @@ platform=ihp-sg13g2
 design=daylong_sequencer
 start=$(date +%s)
 
-for tool in make yosys openroad python3; do
+for tool in make yosys openroad python3 iverilog vvp; do
     command -v "$tool" > /dev/null || { echo "seq_flow: $tool not found" >&2; exit 2; }
 done
 [ -f "$flow_home/Makefile" ] || { echo "seq_flow: no ORFS at $flow_home" >&2; exit 2; }
@@ -73,7 +73,7 @@ logs=$out/logs/$platform/$design/base
     exit 1
 }
 
-for file in 6_final.odb 6_final.spef; do
+for file in 6_final.odb 6_final.spef 6_final.v; do
     [ -s "$results/$file" ] || { echo "seq_flow: $results/$file is missing" >&2; exit 1; }
 done
 
@@ -113,6 +113,15 @@ for corner in slow fast; do
     fi
 done
 
+# both sequencer benches on the routed netlist, with the kit's cell models
+# The flow writes 6_final.v without its fill cells, which have no signal pins, and without
+# supply pins, so it is simulated as written. A cell without a model fails the compile.
+rm -rf "$out/gate"
+gate=$(cd "$root" && python3 -m measure.icarus --netlist "$results/6_final.v" --out "$out/gate") || {
+    echo "seq_flow: the gate-level runs failed, see $out/gate" >&2
+    exit 1
+}
+
 # figures
 number='^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'
 figure() {
@@ -128,6 +137,10 @@ setup_slow=$(figure slow setup_slack)
 hold_slow=$(figure slow hold_slack)
 setup_fast=$(figure fast setup_slack)
 hold_fast=$(figure fast hold_slack)
+setup_flops_slow=$(figure slow setup_slack_flops)
+setup_gates_slow=$(figure slow setup_slack_gates)
+setup_flops_fast=$(figure fast setup_slack_flops)
+setup_gates_fast=$(figure fast setup_slack_gates)
 cells=$(figure slow cells)
 area=$(figure slow area_um2)
 [[ $route_violations =~ $number ]] || { echo "seq_flow: unparsed violation count" >&2; exit 1; }
@@ -138,3 +151,8 @@ echo "setup_slack_slow_ns = $setup_slow"
 echo "hold_slack_slow_ns = $hold_slow"
 echo "setup_slack_fast_ns = $setup_fast"
 echo "hold_slack_fast_ns = $hold_fast"
+echo "setup_slack_flops_slow_ns = $setup_flops_slow"
+echo "setup_slack_gates_slow_ns = $setup_gates_slow"
+echo "setup_slack_flops_fast_ns = $setup_flops_fast"
+echo "setup_slack_gates_fast_ns = $setup_gates_fast"
+echo "$gate"

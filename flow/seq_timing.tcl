@@ -58,6 +58,35 @@ foreach slack [list $setup $hold] {
   }
 }
 
+# worst setup slack at the flip-flops' data pins and at the clock gates' enables
+# The overall worst can be a latch's D against its opening edge with no time borrowed,
+# which is no margin, so each group is reported apart.
+proc worst_setup {pins what} {
+  if { [llength $pins] == 0 } {
+    error "no $what pins"
+  }
+  set worst 1e30
+  foreach pin $pins {
+    set slack [get_property $pin slack_max]
+    if { $slack < $worst } {
+      set worst $slack
+    }
+  }
+  if { abs($worst) > 1e6 } {
+    error "no constrained path to the $what"
+  }
+  return $worst
+}
+
+set flop_pins {}
+foreach pin [all_registers -edge_triggered -data_pins] {
+  if { [get_property $pin lib_pin_name] == "D" } {
+    lappend flop_pins $pin
+  }
+}
+set setup_flops [worst_setup $flop_pins "flip-flops"]
+set setup_gates [worst_setup $enables "clock-gate enables"]
+
 set cells 0
 set area 0.0
 set block [ord::get_db_block]
@@ -75,6 +104,8 @@ set area [expr { $area / ($dbu * $dbu) }]
 set figures [open $out/$corner.txt w]
 puts $figures "setup_slack = [format %.4f $setup]"
 puts $figures "hold_slack = [format %.4f $hold]"
+puts $figures "setup_slack_flops = [format %.4f $setup_flops]"
+puts $figures "setup_slack_gates = [format %.4f $setup_gates]"
 puts $figures "cells = $cells"
 puts $figures "area_um2 = [format %.1f $area]"
 close $figures
