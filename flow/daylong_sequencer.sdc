@@ -34,9 +34,11 @@ set_false_path -from [get_ports rst_n]
 # read data from the sense amplifiers' output latches, launched by rd's rising edge
 # and sampled at the next rising edge of clk (dout, and wdata of a refresh write-back).
 # Delays from rd at its pin to sdata at the sequencer's input cell, supply at the
-# bounce's low edge, from the bench read_margin.
-# slowest: ss_cold at 70 C, vdd 1.08 V less 0.05 V, stored zero
-set_input_delay -clock read_strobe -max 8.514 [get_ports {sdata[*]}]
+# bounce's low edge. The rows read_loop_slowest and read_loop_fastest hold the bench
+# read_margin inside these two bounds at every corner and temperature, and a unit test
+# keeps the rows and this file equal.
+# slowest: 8.514 ns at ss_cold, 70 C, vdd 1.08 V less 0.05 V, stored zero
+set_input_delay -clock read_strobe -max 8.6 [get_ports {sdata[*]}]
 # fastest: ff_hot at 0 C, vdd 1.42 V less 0.05 V, stored one
 set_input_delay -clock read_strobe -min 3.125 [get_ports {sdata[*]}]
 
