@@ -983,3 +983,30 @@ the CI run of b2927ea, beside the CI run of 3d0b562). At ss_cold it ran through 
 read 0 errors in 576 bits in 51.5 CPU minutes, against 64.7 at reltol 1e-3 in the CI run, but at
 ff_hot it stopped at 0.574 us on 'timestep too small'. macro_bounce stays at reltol 1e-3, and the
 CPU aim stays missed.
+
+Model's read of a weak one
+--------------------------
+The model bench compared the model with the transistors only on a fresh one and a zero. For a
+fresh one the model's bitline would fall by several volts by SAE, so it clips at the supply, the
+latch sees 900 mV and the access is the timer's delay and the 300 mV decision whatever the cell,
+the bitline or the offset. The bench now also searches, on the transistors of each corner, the
+weak one: the storage level whose latch input at SAE (VREF - RBL) is 30 to 100 mV. It starts
+where the model puts 65 mV and steps by secant. It compares the model there, and prints whether
+each read clipped.
+
+The first cut of the weak one, with the exponent fitted through read currents at 0.6, 0.8 and
+1.0 V held through the write device, missed the transistors' latch input by 3 to 22 mV at tt,
+ss_cold and sf_cold but by 64 mV at ff_hot and 78 mV at fs_hot (signoff sim of model at every
+corner, schematic cells and extracted sense amplifier). The waveforms of the weak read at ff_hot
+showed two causes. The read wordline's edge kicks the floating storage node up by 9 to 17 mV
+through the read devices' overlap, which raises the current near the weak level by 9 to 16%. The
+alpha-power law through 0.6 to 1.0 V also misses the current below 0.6 V, where the hot corners'
+weak ones sit (0.58 to 0.61 V). The law is now fitted through three points at 0.55, 0.70 and
+0.85 V, read in benches/model_cell_read.sp with the node floating under a real wordline edge, and
+the error fell to 3.1 to 21.7 mV, the largest at ff_hot.
+
+VREF's dip when the 16 preamplifiers turn on (8 to 18 mV at SAE in these runs) stays out of the
+model and lowers the transistors' latch input. The model's other errors, from the fitted law and
+from timing the discharge between the 50% points of RWL and SAE, take either sign, and the largest
+total is 21.7 mV, at ff_hot. The row model_latch_input_agreement allows 30 mV, about 10 mV of
+storage level at the weak one.

@@ -2,12 +2,15 @@ Design review
 =============
 
 The plan was checked against the specification before design work (DR1 to DR12). The landed
-macro's netlists and its read at ss_cold were reviewed later (DR13 to DR17), and each change to the
-read timer's and the sequencer's timing was reviewed before it was built, by a reviewer who had
-only the specification, the architecture and a page on the change (DR18 to DR25, and DR31 to
-DR36 for the lighter input). A review of main at commit b5b6ed8 gave DR26 to DR30. Each finding is
-a failing case with its severity, the change that answers it and the run that covers it. Runs not
-built yet are named with the part that will bring them and stand in signoff/pending.
+macro's netlists and its read at ss_cold were reviewed later (DR13 to DR17). Each change to the
+read timer's and the sequencer's timing was checked before it was built against the specification,
+the architecture and a page on the change, with nothing else given to the check, which looked for
+failing cases in ordinary reads and writes, refresh, back-to-back reads, reset and the slow and
+fast corners (DR18 to DR25, and DR31 to DR36 for the lighter input). A review of main at commit
+b5b6ed8, made by planting each slip in a scratch copy and running the project's own benches, gave
+DR26 to DR30 and DR37 to DR43. Each finding is a failing case with its severity, the change that
+answers it and the run that covers it. Runs not built yet are named with the part that will bring
+them and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +97,8 @@ built yet are named with the part that will bring them and stand in signoff/pend
      - major
      - The first macro run is timed at ss_cold before anything else is added, saves only the
        nodes it measures, and the macro benches set ``minutes`` to 40.
-     - CPU time of macro_bounce at ss_cold, stated in the README (24.8 CPU minutes, over the
-       15 minutes aimed at)
+     - the README's CPU table, with the time of every bench of the last clean-clone run; pending
+       ci_time
    * - DR11
      - The replica's own precharge, started by the timer a margin after SAE, recharges the
        replica bitline too. SAE then falls near 5 ns while RD is still high, PRE_N releases again
@@ -315,3 +318,64 @@ built yet are named with the part that will bring them and stand in signoff/pend
      - read_access prints the VREF dip at every corner; the crossings, sweep-bounce and hold-bounce
        run outside CI and are recorded when run.
      - rows kickback and bounce_bit_errors; make crossings, make sweep-bounce, make hold-bounce
+   * - DR37
+     - seq_reset counted reset-value and READY-edge errors, but no row read them. A clock-gate
+       latch without reset left WWLEN and RD high into reset (46 errors) and a one-flop reset
+       synchroniser moved READY's edge (13 errors), and both passed CI. The clock was stopped only
+       while low.
+     - major
+     - reset_value_errors and ready_edge_errors are required figures with rows of their own.
+       seq_reset adds resets with the clock stopped high, and the latch without reset is planted as
+       fault_reset_gate (247 errors in a scratch copy).
+     - rows sequencer_reset_values and sequencer_ready_edges; fault_reset_gate
+   * - DR38
+     - No bench compiled the clock gate's kit-cell branch or simulated the routed netlist, and
+       seq_reset found its reset cycles from the RTL's state names.
+     - major
+     - seq_reset finds each kind of cycle from the ports (READY and REQ before the edge, the RD or
+       WWLEN pulse after it). seq_flow runs seq_bench and seq_reset on the routed netlist with the
+       kit's cell models (zero delay) and prints gate_failures and gate_unknown_outputs.
+     - rows sequencer_gate_failures, sequencer_gate_reset_unknowns, sequencer_gate_reset_values and
+       sequencer_gate_ready_edges
+   * - DR39
+     - model_access_agreement compared reads whose bitline fall clips at the supply in the model,
+       so a quarter of the read current, another exponent, a 5 mV offset or ten times the wire left
+       the model's access unchanged at 2.19 ns (tt).
+     - major
+     - The model bench searches the transistors' weak one at each corner, the storage level whose
+       latch input at SAE is 30 to 100 mV, and compares the model there. It prints
+       latch_input_error_mv and whether each read clipped. The read law is fitted through three
+       points read with the node floating, which also showed the read wordline's kick on the node.
+       fault_rbl_wire types the wire as 64 fF and moves latch_input_error_mv to 293 mV at ff_hot,
+       with every read right.
+     - rows model_access_agreement and model_latch_input_agreement; fault_rbl_wire
+   * - DR40
+     - Slips in block_parameters, main, the table reader, the bit-error sampling and the kit-rule
+       thresholds passed every unit test.
+     - minor
+     - Tests with known answers and clean twins for each slip, a run of main with fakes, and the
+       exponent fitted from the bench's own runs.
+     - tests/test_model.py, tests/test_waveform.py, tests/test_bit_errors.py,
+       tests/test_kit_rules.py
+   * - DR41
+     - tests/test_icarus.py ran the real seq_bench and seq_reset and asserted the figures that
+       signoff's rows judge, and the row ports_labelled repeated LVS.
+     - minor
+     - Those tests and the row were removed. The runner's tests use made-up benches.
+     - tests/test_icarus.py; LVS in signoff/sense_amp.toml
+   * - DR42
+     - The read loop's delays in flow/daylong_sequencer.sdc were typed from past runs, and the worst
+       setup slack reported was a latch's opening edge, without borrowing.
+     - minor
+     - read_margin prints rd_to_sdata_max_ns and rd_to_sdata_min_ns, and rows hold them inside the
+       constraint's bounds (8.6 and 3.125 ns), which a unit test keeps equal to the file. seq_flow
+       prints the setup slack at flip-flops and at clock-gate enables apart.
+     - rows read_loop_slowest, read_loop_fastest and the four split slack rows
+   * - DR43
+     - READ_ALPHA was assumed, BITLINE_WIRE_FF's second typing was not explained, seq_bench checked
+       WDATA only in writes and DOUT only after the first read, and documents misstated a review,
+       a README figure and a missed stretch row.
+     - minor
+     - The exponent is fitted, the comment says why the wire is typed apart, seq_bench checks the
+       write-back data and DOUT from reset, and the documents were mended.
+     - seq_bench; this file; the README
