@@ -76,19 +76,25 @@ word is refreshed every 384 cycles (7.68 us at 50 MHz).
 
 | bench | what it checks |
 |---|---|
-| seq_reset | From power-up with every register and latch unknown, RST_N is asserted between clock edges. Every output bit is checked every nanosecond after the release, through about 1,600 cycles of random requests and refreshes, and through eleven more resets, asserted during a read, a write, a refresh read and a refresh write-back, between edges and at the edge that ends the cycle, and once with the clock stopped. Any x or z bit counts. |
-| seq_bench | The sequencer drives the real-number model for 24,000 cycles after writing all 16 words, with random traffic from a fixed seed in phases of back-to-back, mixed and sparse requests, each held until READY takes it. Every cycle, RD, RWLEN, WWLEN and WDATA must match the request taken or the refresh due, as a single pulse of each gated clock, and the write-back data must equal the reference memory. DOUT is checked against that memory at the edge after it is loaded, and must hold through refreshes until the next read. Every word must be refreshed exactly every 384 cycles. |
-| seq_flow | The kit's stock OpenROAD flow (flow/seq_flow.sh): synthesis with read_slang, placement, clock tree, routing, then timing of the routed sequencer with the slow and the fast Liberty, one at a time, with a 5% derate. flow/daylong_sequencer.sdc times RD's rising edge through the analog read to SDATA as one path, with the slowest and fastest RD-to-SDATA delays of read_margin. |
+| seq_reset | From power-up with every register and latch unknown, RST_N is asserted between clock edges. Every output bit is checked every nanosecond after the release, through about 1,600 cycles of random requests and refreshes, and through sixteen more resets: eleven asserted during a read, a write, a refresh read and a refresh write-back, between edges and at the edge that ends the cycle, four with the clock stopped high inside a pulse of RD or WWLEN (one released before the clock restarts), and one with the clock stopped low. Each kind of cycle is told from the ports alone, so the same bench runs on the routed netlist. Any x or z bit counts, so does any output away from its low reset value from 1 ns after RST_N falls, and so does a release after which READY does not rise at exactly the third rising edge. |
+| seq_bench | The sequencer drives the real-number model for 24,000 cycles after writing all 16 words, with random traffic from a fixed seed in phases of back-to-back, mixed and sparse requests, each held until READY takes it. Every cycle, RD, RWLEN, WWLEN and WDATA must match the request taken or the refresh due, as a single pulse of each gated clock, and the write-back data must equal the reference memory. The write-back's WDATA must equal SDATA at the edge that ends the refresh read, and WDATA must hold through the second half of every write. DOUT must stay at its reset value until the first read's data is loaded, is then checked against the memory at the edge after it is loaded, and must hold through refreshes until the next read. Every word must be refreshed exactly every 384 cycles. |
+| seq_flow | The kit's stock OpenROAD flow (flow/seq_flow.sh): synthesis with read_slang, placement, clock tree, routing, then timing of the routed sequencer with the slow and the fast Liberty, one at a time, with a 5% derate. flow/daylong_sequencer.sdc times RD's rising edge through the analog read to SDATA as one path, with bounds on the RD-to-SDATA delay (8.6 and 3.125 ns) that the rows read_loop_slowest and read_loop_fastest hold read_margin inside. The worst setup slack is printed overall and apart at the flip-flops and at the clock gates' enables. seq_bench and seq_reset then run on the routed netlist with the kit's standard-cell Verilog models, without delays (gate_failures, gate_unknown_outputs, gate_reset_value_errors, gate_ready_edge_errors). |
 
 ## Macro model
 
 rtl/daylong_model.sv has the sequencer-side ports of the analog part and holds each storage node as
 a voltage that droops by the measured law. A read discharges the bitline of a stored one with the
 cell's read current until SAE, and the latch decides on VREF - RBL less the offset, in a time that
-grows with the logarithm of its input. The bench model measures its parameters at each corner from
-the block decks (gc_cell_leakage, model_leakage, read_timer, sa_decision at 20 and 300 mV,
-model_bitline and a bisection of the offset), runs the model's read of a one and a zero in Icarus
-and the column's transistor read of the same corner, and prints both access times and the error.
+grows with the logarithm of its input. The read current follows I = k (V_SN - V_T)^alpha, fitted
+through three points (0.55, 0.70 and 0.85 V) read with the storage node floating under a real
+wordline edge (model_cell_read). The bench model measures the parameters at each corner from the
+block decks (gc_cell_leakage, model_cell_read, model_leakage, read_timer, sa_decision at 20 and
+300 mV, model_bitline and a bisection of the offset). It then searches the weak one on the
+transistors, the storage level whose latch input at SAE is 30 to 100 mV (model_weak_read, starting
+where the model puts 65 mV). The model in Icarus and the column's transistors read a fresh one, a
+zero and that weak one, and the bench prints the access times, their largest error, both latch
+inputs of the weak one and whether the model's bitline fall clipped at the supply in each read. A
+fresh one always clips, so only the weak one tests the cell, the bitline and the offset.
 `make model-records` runs the records too long for CI on the model at ff_hot: a 100 us hold of all
 256 cells with the clock stopped and 1 ms of refresh through the sequencer.
 
