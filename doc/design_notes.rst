@@ -535,11 +535,12 @@ stops the run with a division by zero rather than print a wrong zero.
 Model records
 -------------
 make model-records measured the model's parameters at ff_hot (extracted sense amplifier) and ran its
-two records. In the 100 us hold of all 256 cells with the clock stopped, once with every write
-bitline low and once with every one high, no bit of the 512 read was wrong; the lowest one was
-0.972 V and the highest zero 0.132 V, against a weakest readable one of 0.644 V at that corner. In
-1 ms of refresh through the sequencer (50,000 cycles), no bit was wrong and no one fell below
-1.233 V.
+two records, last on the read law fitted through the floating-node reads (Model's read of a weak
+one) on commit 1aecca9. In the 100 us hold of all 256 cells with the clock stopped, once with every
+write bitline low and once with every one high, no bit of the 512 read was wrong. The lowest one was
+0.972 V and the highest zero 0.132 V, against a weakest readable one of 0.58 V at that corner
+(where the model's latch input, from that run's parameters, is zero). In 1 ms of refresh through
+the sequencer (50,000 cycles), no bit was wrong and no one fell below 1.233 V.
 
 Numerical stalls with the resized sense amplifier
 -------------------------------------------------
