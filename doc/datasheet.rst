@@ -243,14 +243,20 @@ when WWLEN falls. A held one droops at the rate r(v) = r_w exp((v - v_w) / v_s),
 droop at the written level v_w, and v_s comes from the droop at a second level, and a held zero
 rises at its measured rate while its bitline is high. A read takes the word whose RWLEN is high
 when RWL rises, discharges each bitline of a one by I t / C for the time from RWL to SAE, with the
-cell's read current following an alpha-power law in SN, and gives the latch VREF - RBL less the
-input offset. The latch decides in a time that falls with the logarithm of its input between its
-decision at 20 mV and at 300 mV. Every parameter is named after the quantity it holds, and the
-bench model measures them at each corner from the block decks (gc_cell_leakage, model_leakage,
-read_timer, sa_decision at 20 and 300 mV, model_bitline and a bisection of the offset) before
-comparing the model's read with the transistors'. The defaults are the typical corner's; the
-bench prints every parameter at its corner, and those lines can be passed to the model as parameter
-overrides (benches/model_read.sv shows how).
+cell's read current following I = k (V_SN - V_T)^alpha, and gives the latch VREF - RBL less the
+input offset. The bitline's fall ends at the supply. The latch decides in a time that falls with the
+logarithm of its input between its decision at 20 mV and at 300 mV. Every parameter is named after
+the quantity it holds, and the bench model measures them at each corner from the block decks
+(gc_cell_leakage, model_cell_read, model_leakage, read_timer, sa_decision at 20 and 300 mV,
+model_bitline and a bisection of the offset). k, V_T and alpha come from read currents at 0.55,
+0.70 and 0.85 V with the storage node floating, so they include the read wordline's kick on the
+node. The bench then compares the model's read with the transistors' for a fresh one, a zero and a
+weak one, the storage level at which the transistors' latch input at SAE is 30 to 100 mV, found by
+a search on the transistors of the same corner. A fresh one's bitline fall clips at the supply in
+the model, so only the weak one tests the cell current, the bitline and the offset. The model
+leaves out VREF's dip when the preamplifiers turn on (8 to 18 mV). The defaults are the typical
+corner's; the bench prints every parameter at its corner, and those lines can be passed to the
+model as parameter overrides (benches/model_read.sv shows how).
 
 Results
 -------
@@ -413,7 +419,8 @@ circuits are those of 3d0b562. The sense amplifier is extracted in every run.
 
 .. figure:: plots/model_agreement.png
 
-   Access time of the model against the transistors at each corner (bench model).
+   The model against the transistors at each corner: the worst access over a fresh one, a zero and a
+   weak one, and the weak one's latch input at SAE (bench model).
 
 Limits of use
 -------------

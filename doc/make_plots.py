@@ -293,9 +293,10 @@ def plot_layout(gds, out):
 
 
 def read_model_runs(run_folder):
-    """Access times of the model and of the transistors by corner, from a signoff run's model bench."""
+    """Access times and the weak one's latch inputs of the model and the transistors by corner."""
     bench = Path(run_folder) / "spec" / "model"
-    names = ["model_access_ns", "transistor_access_ns", "access_error_pct"]
+    names = ["model_access_ns", "transistor_access_ns", "access_error_pct", "model_latch_input_weak_mv",
+             "transistor_latch_input_weak_mv", "latch_input_error_mv"]
     runs, kinds = {}, []
     for corner in CORNERS:
         folder = bench / corner
@@ -307,25 +308,31 @@ def read_model_runs(run_folder):
 
 def plot_model_agreement(run_folder, out):
     runs, kind = read_model_runs(run_folder)
-    figure, axis = new_figure()
+    figure, (access, latch) = new_figure(1, 2)
     width = 0.35
     positions = range(len(CORNERS))
-    axis.bar([position - width / 2 for position in positions], [runs[corner]["model_access_ns"] for corner in CORNERS],
-             width, label="model")
-    axis.bar([position + width / 2 for position in positions],
-             [runs[corner]["transistor_access_ns"] for corner in CORNERS], width, label="transistors")
-    for position, corner in enumerate(CORNERS):
-        top = max(runs[corner]["model_access_ns"], runs[corner]["transistor_access_ns"])
-        axis.annotate(f"{runs[corner]['access_error_pct']:.1f}%", (position, top), ha="center", va="bottom", fontsize=7)
-    axis.set_xticks(list(positions), CORNERS)
-    axis.set_ylabel("access, RWL to SDATA (ns)")
-    axis.legend(loc="upper right")
-    axis.set_ylim(0, max(max(run["model_access_ns"], run["transistor_access_ns"]) for run in runs.values()) * 1.3)
+    panels = [(access, "access_ns", "access_error_pct", "%", "worst access, RWL to SDATA (ns)"),
+              (latch, "latch_input_weak_mv", "latch_input_error_mv", " mV", "weak one, VREF - RBL at SAE (mV)")]
+    for axis, figure_name, error_name, unit, label in panels:
+        model = [runs[corner][f"model_{figure_name}"] for corner in CORNERS]
+        transistors = [runs[corner][f"transistor_{figure_name}"] for corner in CORNERS]
+        axis.bar([position - width / 2 for position in positions], model, width, label="model")
+        axis.bar([position + width / 2 for position in positions], transistors, width, label="transistors")
+        for position, corner in enumerate(CORNERS):
+            top = max(model[position], transistors[position])
+            axis.annotate(f"{runs[corner][error_name]:.1f}{unit}", (position, top), ha="center", va="bottom",
+                          fontsize=6)
+        axis.set_xticks(list(positions), CORNERS, fontsize=6)
+        axis.set_ylabel(label)
+        axis.set_ylim(0, max(model + transistors) * 1.3)
+    access.legend(loc="upper right")
     save(figure, out)
     errors = ", ".join(f"{corner} {runs[corner]['access_error_pct']:.1f}" for corner in CORNERS)
-    return (f"Access time of the real-number model, parameterised from block runs at each corner, against the "
-            f"column's transistor read at the same corner; error {errors}% (the limit is 20%). "
-            f"Run {shown(run_folder)} (bench model), {kind}.")
+    inputs = ", ".join(f"{corner} {runs[corner]['latch_input_error_mv']:.1f}" for corner in CORNERS)
+    return (f"The real-number model, parameterised from block runs at each corner, against the column's "
+            f"transistors at the same corner: worst access over a fresh one, a zero and a weak one, error "
+            f"{errors}% (the limit is 20%), and the weak one's latch input at SAE, error {inputs} mV (the "
+            f"project's row allows 30 mV). Run {shown(run_folder)} (bench model), {kind}.")
 
 
 RECORD_PARAMETERS = ["one_written_v", "one_droop_wbl_low_mv_per_us", "one_droop_slope_v", "read_current_ua",

@@ -2,12 +2,12 @@
 
 // Real-number model of the daylong macro, seen from the sequencer's ports.
 //
-// The defaults are the typical corner's block figures from runs of bench model
-// (tt, 25 C, 1.2 V, extracted sense amplifier); the bench passes each corner's
-// own figures. Every storage node is a voltage. A read discharges the bitline of
-// a stored one with the cell's read current until the replica fires SAE, and the
-// latch resolves the difference from VREF, less the input offset, in a time that
-// grows with the logarithm of the input it is given.
+// The defaults are the typical corner's block figures from a run of bench model
+// (tt, 25 C, 1.2 V, extracted sense amplifier, commit 1aecca9); the bench passes
+// each corner's own figures. Every storage node is a voltage. A read discharges
+// the bitline of a stored one with the cell's read current until the replica
+// fires SAE, and the latch resolves the difference from VREF, less the input
+// offset, in a time that grows with the logarithm of the input it is given.
 module daylong_model #(
     // supply and reference
     parameter real supply_v                      = 1.2,
@@ -18,29 +18,29 @@ module daylong_model #(
     parameter real zero_written_v                = 0.0,
     parameter real one_droop_wbl_low_mv_per_us   = 0.8715,
     parameter real one_droop_wbl_high_mv_per_us  = 0.8705,
-    parameter real one_droop_slope_v             = 0.25,
+    parameter real one_droop_slope_v             = 0.1474,
     parameter real zero_rise_wbl_high_mv_per_us  = 0.0505,
 
-    // cell read current, alpha-power law in the storage node voltage
-    parameter real read_current_ua               = 43.07,
-    parameter real read_current_sn_v             = 0.8,
-    parameter real read_threshold_v              = 0.40,
-    parameter real read_alpha                    = 1.3,
+    // cell read current, alpha-power law in the storage node voltage, node floating
+    parameter real read_current_ua               = 24.87,
+    parameter real read_current_sn_v             = 0.7,
+    parameter real read_threshold_v              = 0.3758,
+    parameter real read_alpha                    = 2.175,
 
     // bitline: cells and sense amplifier from block runs, wire from the floorplan
-    parameter real bitline_devices_ff            = 30.0,
+    parameter real bitline_devices_ff            = 53.22,
     parameter real bitline_wire_ff               = 6.4,
 
     // sense amplifier
-    parameter real offset_mv                     = 0.0,
-    parameter real decision_small_ns             = 1.08,
+    parameter real offset_mv                     = 0.78,
+    parameter real decision_small_ns             = 0.870,
     parameter real small_input_mv                = 20.0,
-    parameter real decision_large_ns             = 0.76,
+    parameter real decision_large_ns             = 0.607,
     parameter real large_input_mv                = 300.0,
 
     // read timer, from RD's rising edge at the macro's pin
-    parameter real rd_to_rwl_ns                  = 4.49,
-    parameter real rwl_to_sae_ns                 = 1.43
+    parameter real rd_to_rwl_ns                  = 2.676,
+    parameter real rwl_to_sae_ns                 = 1.241
 ) (
     input  logic [15:0] wwlen,
     input  logic [15:0] rwlen,

@@ -225,6 +225,10 @@ def test_weakest_one_of_a_linear_cell():
     assert make_plots.weakest_one_v({**MODEL_PARAMETERS, "offset_mv": 30.0}) == pytest.approx(0.4 + 0.4 * 0.55)
 
 
+MODEL_RUN = ("model_access_ns = 2.0\ntransistor_access_ns = 2.5\naccess_error_pct = 20.0\n"
+             "model_latch_input_weak_mv = 65.0\ntransistor_latch_input_weak_mv = 80.0\nlatch_input_error_mv = 15.0\n")
+
+
 def write_model_run(folder, corner, text):
     run = folder / "spec" / "model" / corner
     run.mkdir(parents=True)
@@ -234,21 +238,22 @@ def write_model_run(folder, corner, text):
 
 def test_model_runs_are_read_at_every_corner(tmp_path):
     for corner in make_plots.CORNERS:
-        write_model_run(tmp_path, corner, "model_access_ns = 2.0\ntransistor_access_ns = 2.5\naccess_error_pct = 20.0\n")
+        write_model_run(tmp_path, corner, MODEL_RUN)
     runs, kind = make_plots.read_model_runs(tmp_path)
     assert runs["ss_cold"]["transistor_access_ns"] == 2.5
+    assert runs["ff_hot"]["transistor_latch_input_weak_mv"] == 80.0
     assert kind == "extracted sense amplifier"
 
 
 def test_model_run_missing_at_a_corner_fails(tmp_path):
     for corner in make_plots.CORNERS[:-1]:
-        write_model_run(tmp_path, corner, "model_access_ns = 2.0\ntransistor_access_ns = 2.5\naccess_error_pct = 20.0\n")
+        write_model_run(tmp_path, corner, MODEL_RUN)
     with pytest.raises(PlotInputError):
         make_plots.read_model_runs(tmp_path)
 
 
 def test_model_run_without_its_error_fails(tmp_path):
     for corner in make_plots.CORNERS:
-        write_model_run(tmp_path, corner, "model_access_ns = 2.0\ntransistor_access_ns = 2.5\n")
+        write_model_run(tmp_path, corner, MODEL_RUN.replace("latch_input_error_mv", "other"))
     with pytest.raises(PlotInputError):
         make_plots.read_model_runs(tmp_path)
