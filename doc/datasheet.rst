@@ -122,7 +122,7 @@ samples it at edge n+2 or later.
      - 8.51 ns
      - 3.55 ns
 
-The table comes from the bench read_margin in the clean-clone CI run of commit 3d0b562 (transistors,
+The table comes from the bench read_margin in the clean-clone CI run of commit f5f9985 (transistors,
 extracted sense amplifier), with the supply held at the bounce's low edge. SDATA comes 3.12 ns after
 RD at the earliest, at ff, 0 C and the bounce's high edge, where the release comes 1.91 ns after RD
 (read_margin at ff_hot with temp=0 and vdd=1.42, signoff sim on commit b2927ea, the same circuit).
@@ -208,7 +208,7 @@ pair of 0.8/0.26 um, about a quarter of the loads' width, and a tail switch of 0
 pair's gate area is what the offset needs, and no more, because the bitline carries the pair's
 gate and the precharge recharges it after every read. The cross-coupled pair is positive feedback;
 its hysteresis is measured at every corner (preamp_stability, extracted sense amplifier) and is
-below 2e-7 mV in the clean-clone CI run of commit 3d0b562. The latch's first-stage pair is 0.6/0.3 um
+below 2e-7 mV in the clean-clone CI run of commit f5f9985. The latch's first-stage pair is 0.6/0.3 um
 a side in two instances, and its second-stage inputs are 1/0.2 um.
 
 With no mismatch the extracted sense amplifier has a systematic offset of -0.76 to -1.00 mV
@@ -261,7 +261,7 @@ model as parameter overrides (benches/model_read.sv shows how).
 Results
 -------
 
-Every figure below comes from one run of ``bash .ci/run`` on a clean clone of commit 3d0b562, which
+Every figure below comes from one run of ``bash .ci/run`` on a clean clone of commit f5f9985, which
 ran ``signoff run`` on signoff/daylong.toml at the five corners and then on signoff/sense_amp.toml.
 The sense amplifier is simulated from its extracted layout in every bench; the gain cell, the
 drivers, the read timer and the kit cells are simulated from their schematics with estimated wire
@@ -311,7 +311,8 @@ model parameterised from the same run's block simulations.
      - 8.23 pJ (16'hAAAA 7.44 pJ)
      - tt
      - transistors, extracted sense amplifier
-   * - model's access against the transistors' (model_access_agreement)
+   * - model's access against the transistors', worst of a fresh one, a zero and a weak one
+       (model_access_agreement)
      - at most 20%
      - 4.23 to 5.95%
      - ss_cold
@@ -339,9 +340,7 @@ model parameterised from the same run's block simulations.
 
 The stretch goals: retention after 100 us (retention_100us_stretch) is met at every corner, and an offset
 sigma of at most 2.5 mV (offset_sigma_stretch) is missed at every corner (4.02 to 4.66 mV). The
-slack rows come from seq_flow run by signoff sim on commit 90e9d2f, whose constraints follow the
-release chain of this design, and the clean-clone CI run of commit 5eba6d3 gives the same; the CI
-run of 3d0b562, with the constraints of the previous read loop, gave setup slacks of 0.96 and 1.51 ns.
+worst setup slack at the slow and the fast corner is on rwlen, which must settle before WLE rises.
 
 .. list-table:: The project's own rows, same run
    :header-rows: 1
@@ -376,6 +375,24 @@ run of 3d0b562, with the constraints of the previous read loop, gave setup slack
    * - read noise, input-referred rms, an estimate (read_noise_estimate)
      - at most 1 mV
      - 242 (ss_cold) to 416 uV (ff_hot)
+   * - weak one's latch input at SAE, model against transistors (model_latch_input_agreement)
+     - at most 30 mV
+     - 3.1 (sf_cold) to 21.7 mV (ff_hot)
+   * - RD to SDATA at the sequencer's input (read_loop_slowest, read_loop_fastest)
+     - 3.125 to 8.6 ns, the bounds of flow/daylong_sequencer.sdc
+     - 3.48 (ff_hot, 0 C) to 8.51 ns (ss_cold, 70 C)
+   * - reset values and READY edges after release in seq_reset (sequencer_reset_values,
+       sequencer_ready_edges)
+     - 0 each
+     - 0, 0
+   * - routed netlist with the kit's cell models: seq_bench failures, unknown outputs, reset values
+       and READY edges in seq_reset (sequencer_gate_*)
+     - 0 each
+     - 0, 0, 0, 0
+   * - worst setup slack at flip-flops and at clock-gate enables, slow and fast
+       (sequencer_setup_flops_*, sequencer_setup_gates_*)
+     - at least 0 ns
+     - 10.26 and 8.78 ns slow, 11.02 and 9.42 ns fast
 
 
 Read noise
@@ -394,9 +411,10 @@ Plots
 ~~~~~
 
 The plots are made by doc/make_plots.py (``make plots``) from the runs named in doc/plots/sources.txt.
-There, build/signoff/daylong and build/layout are the clean-clone CI run of commit 3d0b562, and the
-read_waveforms, sweep_bounce and model_records runs were made by signoff sim on commit b2927ea, whose
-circuits are those of 3d0b562. The sense amplifier is extracted in every run.
+There, build/signoff/daylong and build/layout are the clean-clone CI run of commit f5f9985, the
+read_waveforms and sweep_bounce runs were made by signoff sim on commit b2927ea, whose circuits are
+those of f5f9985, and the model_records run by signoff sim on commit 1aecca9, whose model and block
+decks are those of f5f9985. The sense amplifier is extracted in every run.
 
 .. figure:: plots/read_ss_cold.png
 

@@ -100,9 +100,10 @@ fresh one always clips, so only the weak one tests the cell, the bitline and the
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 3d0b562, which
+The figures below come from one run of `bash .ci/run` on a clean clone of commit f5f9985, which
 ran `signoff run` on signoff/daylong.toml at all five locked corners and then on
-signoff/sense_amp.toml. Both ended SIGNOFF PASS, with every row met and every planted fault caught.
+signoff/sense_amp.toml. Both ended SIGNOFF PASS. Every row that gates was met and every planted
+fault caught, and the stretch row offset_sigma_stretch was missed at every corner.
 The sense amplifier is extracted from its drawn layout in every bench; every other block (gain
 cell, drivers, read timer, kit cells) is simulated from its schematic with estimated wire loads.
 signoff labels a row "on the schematic" whenever any of its cells is. The model's figures come from
@@ -120,16 +121,10 @@ the real-number model with the parameters of that run's block simulations at eac
 | retention_100us_stretch | 0 reads | 0, met (stretch) | all | extracted sense amplifier |
 | read_energy, read_energy (16'hFFFF read after 16'h0000) | at most 10 pJ | 8.23 pJ (16'hAAAA 7.44 pJ) | tt | extracted sense amplifier |
 | preamp_stability (hysteresis of slow sweeps up and down) | at most 1 mV | below 2e-7 mV | all | extracted sense amplifier |
-| model_access_agreement, model (model against the column's transistor read) | at most 20% | 4.23 to 5.95% | ss_cold | model and extracted sense amplifier |
+| model_access_agreement, model (model against the column's transistor read, worst of a fresh one, a zero and the weak one) | at most 20% | 4.23 to 5.95% | ss_cold | model and extracted sense amplifier |
 | sequencer_bench_failures, refresh_interval, seq_bench | 0 failures, at most 10 us | 0, 7.68 us | | sequencer RTL and the model |
 | sequencer_reset_unknowns, seq_reset | 0 outputs | 0 | | sequencer RTL |
-| sequencer_route_violations and the four slack rows, seq_flow | 0, at least 0 ns | 0 violations; setup 0.96 and hold 0.36 ns slow, setup 1.51 and hold 0.094 ns fast | | routed sequencer, OpenSTA |
-
-The flow's constraints were then brought to this design's read loop (rwlen within 1.9 ns of the
-clock, SDATA 3.125 to 8.514 ns after RD), and seq_flow run by signoff sim on commit 90e9d2f gives
-setup slacks of 0.66 ns slow and 1.32 ns fast, on rwlen, with the hold slacks unchanged, as does
-the clean-clone CI run of commit 5eba6d3 (SIGNOFF PASS for both configurations, every other figure
-equal to the run of 3d0b562, 78.3 minutes of wall time).
+| sequencer_route_violations and the four slack rows, seq_flow | 0, at least 0 ns | 0 violations; setup 0.66 and hold 0.36 ns slow, setup 1.32 and hold 0.094 ns fast (setup on rwlen) | | routed sequencer, OpenSTA |
 
 The same run printed these figures, which the project's own rows in signoff/daylong.toml and
 signoff/sense_amp.toml hold:
@@ -153,7 +148,12 @@ signoff/sense_amp.toml hold:
 | read energy by part at tt: preamplifier tails, output resets, latch, restore, timer, wordline | read_energy | 3.80, 0.35, 0.57, 1.83, 1.49, 0.14 pJ; 7.4 fC drawn on VREF |
 | VREF dip at SAE, with 3,200 um^2 of decoupling against the array's 4,096 um^2 | read_access | 8.7 (ss_cold) to 19.1 mV (ff_hot) |
 | sense amplifier decision on its own extracted netlist (at most 1.5 ns) | sa_decision (sense_amp.toml) | 0.69 to 1.46 ns (ss_cold) |
-| LU.b, wide-metal spacing, unlabelled ports on the drawn GDS (0 each) | kit_rules (sense_amp.toml) | 0, 0, 0 |
+| LU.b and wide-metal spacing on the drawn GDS (0 each); kit_rules also prints the netlist's ports with no label, which LVS judges | kit_rules (sense_amp.toml) | 0, 0 (0 unlabelled) |
+| weak one's latch input at SAE, model against transistors (at most 30 mV) | model | 3.1 (sf_cold) to 21.7 mV (ff_hot), the weak one at 0.58 to 0.67 V |
+| RD to SDATA at the sequencer's input, inside the constraint's 3.125 to 8.6 ns | read_margin | 3.48 (ff_hot, 0 C) to 8.51 ns (ss_cold, 70 C) |
+| reset values and READY edges after release (0 each) | seq_reset | 0, 0 |
+| routed netlist with the kit's cell models: seq_bench failures, and unknown outputs, reset values and READY edges in seq_reset (0 each) | seq_flow | 0, 0, 0, 0 |
+| worst setup slack at flip-flops and at clock-gate enables (at least 0) | seq_flow | slow 10.26 and 8.78 ns, fast 11.02 and 9.42 ns |
 
 The 30 seeds of each corner have a mean of -0.29 to +0.06 mV, with a standard error of about
 0.8 mV, and the largest seed is 9.69 mV (fs_hot). signoff/sense_amp.toml passes DRC (the kit's
@@ -165,37 +165,40 @@ the design notes give their figures and say on which design each ran.
 
 ### CPU time
 
-The specification aims CI at 30 minutes. The clean-clone CI run of commit b2927ea, whose simulations
-are those of 3d0b562 but for the co-simulated sequencer's output delay, took 77.1 minutes of wall
-time on the 8 cores of the machine the work was done on, and summed 534 CPU minutes (time -v of
-`bash .ci/run`, which ran every row of signoff/daylong.toml and its faults, and stopped before
-signoff/sense_amp.toml). The CI machine took 82.3 minutes for the same commit. Both machines run
-about half as fast as the one of the earlier runs (seq_flow took 3.9 minutes against 2.1), where
-the run of commit fca7c69 took 37.6 minutes, summed 243 minutes and had 35.0 minutes for its longest
-run. The aim of at most 200 CPU minutes summed and at most 25 minutes for the longest run is missed:
-the longest run, macro_bounce at ff_hot, took 72.3 minutes, and macro_bounce stays one run a corner
-whose figures count the bits that it compared (design notes, CI time against 30 minutes; ci_time in
-signoff/pending). The run of 3d0b562 that gave the results above took 108.3 minutes, because other
-simulations shared the machine with it.
+The specification aims CI at 30 minutes. The clean-clone CI run of commit f5f9985 that gave the
+results above took 77.6 minutes of wall time on the 8 cores of the machine the work was done on,
+and summed 501 CPU minutes (time -v of `bash .ci/run`, both configurations with their faults). The
+CI machine took 82.3 minutes for the run of commit b2927ea, whose simulations were nearly the same.
+Both machines run about half as fast as the one of the earlier runs (seq_flow took 3.9 minutes
+against 2.1 for the same work), where the run of commit fca7c69 took 37.6 minutes, summed 243
+minutes and had 35.0 minutes for its longest run. The aim of at most 200 CPU minutes summed and at
+most 25 minutes for the longest run is missed: the longest run, macro_bounce at ff_hot, took 66.6
+minutes, and macro_bounce stays one run a corner whose figures count the bits that it compared
+(design notes, CI time against 30 minutes; ci_time in signoff/pending).
 
-Wall time of each single-threaded ngspice or command run of the run of b2927ea (from its run
+The weak one of the model bench and the runs of the routed sequencer added about 1.5 minutes: the
+model bench summed 8.6 minutes against 8.1 in the run of b2927ea, and seq_flow 4.6 against 3.9
+(its gate-level runs take 35 s of CPU).
+
+Wall time of each single-threaded ngspice or command run of the run of f5f9985 (from its run
 folders' file times, on 8 busy cores), summed per bench; a model run holds up to three simulations
-at once, so its CPU time is up to three times its wall time.
+at once, so its CPU time is up to three times its wall time. The planted faults took 10 minutes
+more.
 
 | bench | runs | minutes | longest run, minutes |
 |---|---|---|---|
-| macro_bounce | 5 | 343.1 | 72.3 |
-| macro_typical | 1 | 45.4 | 45.4 |
-| sa_offset | 150 | 30.0 | 0.3 |
-| retention | 5 | 18.9 | 4.3 |
-| read_margin | 10 | 15.8 | 1.8 |
-| read_access | 10 | 15.4 | 2.0 |
-| kickback | 5 | 14.6 | 3.2 |
-| read_energy | 1 | 12.0 | 12.0 |
-| model | 5 | 8.1 | 1.7 |
-| seq_flow | 1 | 3.9 | 3.9 |
-| cosim_smoke | 1 | 3.7 | 3.7 |
-| sa_offset_nominal, sa_decision, read_timer, read_noise, gc_cell_leakage, seq_bench, write_driver_edges, wwl_driver_edges, preamp_stability, seq_reset | 42 | 9.1 | 0.6 |
+| macro_bounce | 5 | 308.7 | 66.6 |
+| macro_typical | 1 | 42.9 | 42.9 |
+| sa_offset | 150 | 25.2 | 0.2 |
+| retention | 5 | 20.1 | 4.3 |
+| read_margin | 10 | 14.5 | 1.6 |
+| kickback | 5 | 14.0 | 3.0 |
+| read_access | 10 | 14.0 | 1.6 |
+| read_energy | 1 | 10.9 | 10.9 |
+| model | 5 | 8.6 | 2.0 |
+| seq_flow | 1 | 4.6 | 4.6 |
+| cosim_smoke | 1 | 3.3 | 3.3 |
+| sa_offset_nominal, read_timer, sa_decision, read_noise, seq_bench, gc_cell_leakage, wwl_driver_edges, preamp_stability, write_driver_edges, seq_reset | 42 | 7.4 | 0.5 |
 
 ## Using it
 
