@@ -998,16 +998,24 @@ each read clipped.
 The first cut of the weak one, with the exponent fitted through read currents at 0.6, 0.8 and
 1.0 V held through the write device, missed the transistors' latch input by 3 to 22 mV at tt,
 ss_cold and sf_cold but by 64 mV at ff_hot and 78 mV at fs_hot (signoff sim of model at every
-corner, schematic cells and extracted sense amplifier). The waveforms of the weak read at ff_hot
-showed two causes. The read wordline's edge kicks the floating storage node up by 9 to 17 mV
+corner on commit 1929509, schematic cells and extracted sense amplifier). The waveforms of the
+weak read at ff_hot showed two causes. The read wordline's edge kicks the floating storage node up by 9 to 17 mV
 through the read devices' overlap, which raises the current near the weak level by 9 to 16%. The
 alpha-power law through 0.6 to 1.0 V also misses the current below 0.6 V, where the hot corners'
 weak ones sit (0.58 to 0.61 V). The law is now fitted through three points at 0.55, 0.70 and
 0.85 V, read in benches/model_cell_read.sp with the node floating under a real wordline edge, and
-the error fell to 3.1 to 21.7 mV, the largest at ff_hot.
+the error fell to 3.1 to 21.7 mV, the largest at ff_hot (signoff sim of model at every corner on
+the code of commit 1aecca9, and the same in the clean-clone CI run of f5f9985).
 
 VREF's dip when the 16 preamplifiers turn on (8 to 18 mV at SAE in these runs) stays out of the
 model and lowers the transistors' latch input. The model's other errors, from the fitted law and
 from timing the discharge between the 50% points of RWL and SAE, take either sign, and the largest
 total is 21.7 mV, at ff_hot. The row model_latch_input_agreement allows 30 mV, about 10 mV of
 storage level at the weak one.
+
+Port labels of the drawn sense amplifier
+----------------------------------------
+The row ports_labelled repeated LVS, which already fails on a port with no label, so it was
+removed. Removing the netlist option of kit_rules as well made signoff report the bench's figures
+as "not measured", because a bench with a cell must read $SIGNOFF_NETLIST. kit_rules keeps reading
+the netlist and prints the count of unlabelled ports, which no row judges.

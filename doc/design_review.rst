@@ -326,7 +326,8 @@ them and stand in signoff/pending.
      - major
      - reset_value_errors and ready_edge_errors are required figures with rows of their own.
        seq_reset adds resets with the clock stopped high, and the latch without reset is planted as
-       fault_reset_gate (247 errors in a scratch copy).
+       fault_reset_gate (247 errors in the fault run of the
+       clean-clone CI run of f5f9985, RTL in Icarus).
      - rows sequencer_reset_values and sequencer_ready_edges; fault_reset_gate
    * - DR38
      - No bench compiled the clock gate's kit-cell branch or simulated the routed netlist, and
@@ -346,8 +347,8 @@ them and stand in signoff/pending.
        latch input at SAE is 30 to 100 mV, and compares the model there. It prints
        latch_input_error_mv and whether each read clipped. The read law is fitted through three
        points read with the node floating, which also showed the read wordline's kick on the node.
-       fault_rbl_wire types the wire as 64 fF and moves latch_input_error_mv to 293 mV at ff_hot,
-       with every read right.
+       fault_rbl_wire types the wire as 64 fF and moves latch_input_error_mv to 293 to 410 mV at the five corners, with every read right
+       (fault run of the clean-clone CI run of f5f9985, model and extracted sense amplifier).
      - rows model_access_agreement and model_latch_input_agreement; fault_rbl_wire
    * - DR40
      - Slips in block_parameters, main, the table reader, the bit-error sampling and the kit-rule

@@ -439,8 +439,7 @@ def main(argv=None, runner=run_ngspice, session_factory=NgspiceSession, icarus_r
         if value in lost:
             print(f"model: the transistors lost the read of the {value}; their access is longer than its window",
                   file=sys.stderr)
-        elif f"model_access_{value}_ns" in figures and value != "weak" and \
-                f"transistor_access_{value}_ns" not in figures and value not in lost:
+        elif f"transistor_access_{value}_ns" not in figures:
             print(f"model: the transistors' read of a {value} had no edge to time after the lost one",
                   file=sys.stderr)
     for name, value in figures.items():

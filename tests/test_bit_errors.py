@@ -13,35 +13,20 @@ def run(name, capsys):
     return status, capsys.readouterr().out
 
 
-def test_clean_reads_count_every_bit(capsys):
-    status, out = run("bits_clean.txt", capsys)
+# bits_three_errors.txt has one flipped bit in its first word and two cleared bits in its third.
+# bits_settling.txt differs from its expected data everywhere but 15 to 24 ns of each cycle, around
+# the 19.5 ns middle of the check pulse, and its twin bits_settling_wrong.txt only there
+@pytest.mark.parametrize("case, errors, bits", [
+    ("bits_clean.txt", 0, 48),
+    ("bits_three_errors.txt", 3, 48),
+    ("bits_settling.txt", 0, 32),
+    ("bits_settling_wrong.txt", 3, 32),
+])
+def test_bits_are_counted_at_the_middle_of_the_check_pulse(capsys, case, errors, bits):
+    status, out = run(case, capsys)
     assert status == 0
-    assert "bit_errors = 0" in out
-    assert "bits_read = 48" in out
-
-
-def test_errors_are_counted_bit_by_bit(capsys):
-    # one flipped bit in the first word, two cleared bits in the third
-    status, out = run("bits_three_errors.txt", capsys)
-    assert status == 0
-    assert "bit_errors = 3" in out
-    assert "bits_read = 48" in out
-
-
-def test_bits_are_sampled_in_the_middle_of_the_check_pulse(capsys):
-    # seen differs from expect everywhere but 15 to 24 ns of each cycle, around the 19.5 ns middle
-    status, out = run("bits_settling.txt", capsys)
-    assert status == 0
-    assert "bit_errors = 0" in out
-    assert "bits_read = 32" in out
-
-
-def test_a_wrong_word_at_the_sampling_instant_is_counted(capsys):
-    # the twin, wrong from 15 to 24 ns only
-    status, out = run("bits_settling_wrong.txt", capsys)
-    assert status == 0
-    assert "bit_errors = 3" in out
-    assert "bits_read = 32" in out
+    assert f"bit_errors = {errors}" in out
+    assert f"bits_read = {bits}" in out
 
 
 def test_unfinished_run_still_counts_what_was_read():

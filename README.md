@@ -178,7 +178,7 @@ minutes, and macro_bounce stays one run a corner whose figures count the bits th
 
 The weak one of the model bench and the runs of the routed sequencer added about 1.5 minutes: the
 model bench summed 8.6 minutes against 8.1 in the run of b2927ea, and seq_flow 4.6 against 3.9
-(its gate-level runs take 35 s of CPU).
+(its gate-level runs took 35 s of CPU in signoff sim of seq_flow on commit 690c4c8).
 
 Wall time of each single-threaded ngspice or command run of the run of f5f9985 (from its run
 folders' file times, on 8 busy cores), summed per bench; a model run holds up to three simulations
