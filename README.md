@@ -174,7 +174,9 @@ against 2.1 for the same work), where the run of commit fca7c69 took 37.6 minute
 minutes and had 35.0 minutes for its longest run. The aim of at most 200 CPU minutes summed and at
 most 25 minutes for the longest run is missed: the longest run, macro_bounce at ff_hot, took 66.6
 minutes, and macro_bounce stays one run a corner whose figures count the bits that it compared
-(design notes, CI time against 30 minutes; ci_time in signoff/pending).
+(design notes, CI time against 30 minutes; ci_time in signoff/pending). The clean-clone CI run of
+commit 5d07e69, which changed only a message of the model bench, unit tests and documents, gave
+SIGNOFF PASS for both configurations with every figure equal, in 76.0 minutes (489 CPU minutes).
 
 The weak one of the model bench and the runs of the routed sequencer added about 1.5 minutes: the
 model bench summed 8.6 minutes against 8.1 in the run of b2927ea, and seq_flow 4.6 against 3.9
