@@ -53,7 +53,9 @@ Ports
    * - VREF
      - analog in
      - VDD - 0.30 V
-     - read reference of the 16 sense amplifiers, decoupled inside the macro by 10.8 pF
+     - read reference of the 16 sense amplifiers, decoupled inside the macro by two 40 x 40 um
+       MIM capacitors (3,200 um^2), 4.8 pF at the kit's typical density of 1.5 fF/um^2 and 4.3 to
+       5.3 pF over its capacitor corners
    * - CLK
      - in
      - VDD
@@ -131,10 +133,16 @@ The table comes from the bench read_margin in the clean-clone CI run of commit f
 extracted sense amplifier), with the supply held at the bounce's low edge. SDATA comes 3.12 ns after
 RD at the earliest, at ff, 0 C and the bounce's high edge, where the release comes 1.91 ns after RD
 (read_margin at ff_hot with temp=0 and vdd=1.42, signoff sim on commit b2927ea, the same circuit).
+From RWL to SDATA at the sequencer's input, the read takes longest at ss_cold and 0 C, 4.19 ns at
+the bounce's low edge, where RWL comes 3.89 ns after RD (signoff sim of read_margin at every corner
+on commit 81f51b3, which gives the figures of the table).
 flow/daylong_sequencer.sdc holds 8.514 and 3.125 ns as the slowest and fastest RD-to-SDATA delays
 of the read loop, and gives RWLEN 1.9 ns from the clock edge. A read of 16'hFFFF draws 7.4 fC from
-VREF (read_energy), and VREF dips 8.7 to 19.1 mV at SAE (read_access, same CI run) with 3,200 um^2
-of decoupling.
+VREF (read_energy). With one column reading and the other 15 sense amplifiers on idle, precharged
+bitlines, VREF dips 8.7 to 19.1 mV at SAE (read_access, same CI run, VREF fed through 1 kohm, with
+3,200 um^2 of decoupling). Only one preamplifier steers on VREF in that bench. A word with ones on
+many columns steers many of them at once and dips VREF further, and no run of the project measures
+the dip of a whole word.
 
 Operation
 ---------
@@ -295,9 +303,9 @@ node. The bench then compares the model's read with the transistors' for a fresh
 weak one, the storage level at which the transistors' latch input at SAE is 30 to 100 mV, found by
 a search on the transistors of the same corner. A fresh one's bitline fall clips at the supply in
 the model, so only the weak one tests the cell current, the bitline and the offset. The model
-leaves out VREF's dip when the preamplifiers turn on (8 to 18 mV). The defaults are the typical
-corner's; the bench prints every parameter at its corner, and those lines can be passed to the
-model as parameter overrides (benches/model_read.sv shows how).
+leaves out VREF's dip at SAE (see Timing). The defaults are the typical corner's; the bench prints
+every parameter at its corner, and those lines can be passed to the model as parameter overrides
+(benches/model_read.sv shows how).
 
 The records too long for CI run on the model (make model-records, bench model_records). With the
 slow refresh setting, the sequencer ran the model for 1,334 us after writing every word, and each
@@ -335,9 +343,9 @@ model parameterised from the same run's block simulations.
      - 0 of 576 bits
      - tt
      - transistors, extracted sense amplifier
-   * - read access, RWL to SDATA (access_time)
+   * - read access, RWL to SDATA, at each corner's own supply without bounce (access_time)
      - at most 8 ns
-     - 1.24 to 3.49 ns
+     - 1.24 to 3.49 ns; 4.19 ns at the bounce's low edge (ss_cold, 0 C, read_margin, see Timing)
      - ss_cold, 70 C
      - transistors, extracted sense amplifier
    * - input offset sigma, 30 seeds a corner (offset_sigma)
@@ -355,9 +363,10 @@ model parameterised from the same run's block simulations.
      - 0
      - every corner
      - transistors, extracted sense amplifier
-   * - read energy of 16 bits at tt, 25 C, 16'hFFFF after 16'h0000 (read_energy)
+   * - read energy of 16 bits at tt, 25 C, 16'hFFFF after 16'h0000, analog part from VDD and VDDH
+       (read_energy)
      - at most 10 pJ
-     - 8.23 pJ (16'hAAAA 7.44 pJ)
+     - 8.23 pJ (16'hAAAA 7.44 pJ); the sequencer's clocked power is under Standby power
      - tt
      - transistors, extracted sense amplifier
    * - model's access against the transistors', worst of a fresh one, a zero and a weak one
@@ -499,7 +508,7 @@ A refresh is measured on one column with the real timer, wordline drivers and 15
 amplifiers (refresh_energy, benches/refresh_rig.inc). The word's energy is the timer and wordline
 path once plus 16 times the column's preamplifier, latch, precharge and write driver. The costliest
 bit is a one read after the latch held a zero and written back with WBL rising from low. Its read
-part, 8.07 pJ at tt, is 1.9% under the whole macro's read of 16'hFFFF after 16'h0000 in read_energy
+part, 8.07 pJ at tt, is 1.9% under the analog macro's read of 16'hFFFF after 16'h0000 in read_energy
 (8.23 pJ; signoff sim of both benches at tt on commit 0a0562c, schematic cells and extracted sense
 amplifier). The idle power is taken on the whole macro (idle_power) with all 256 cells holding a
 one and WDATA low, and every other input low, over the last 2.5 us of a 10 us idle; at tt the

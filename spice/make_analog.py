@@ -24,6 +24,10 @@ def timer_wires():
 # input pairs twice as wide
 VREF_CAPACITORS = 2
 VREF_CAPACITOR_SIDE_UM = 40
+VREF_DECOUPLING_UM2 = VREF_CAPACITORS * VREF_CAPACITOR_SIDE_UM ** 2
+
+# the kit's typical cap_cmim density (cornerCAP.lib), 10% lower and higher at its bcs and wcs corners
+MIM_FF_PER_UM2 = 1.5
 
 # the gain cell is not drawn yet; its area is an estimate, and the 5 um column pitch follows from it
 CELL_AREA_UM2 = 16
@@ -36,7 +40,7 @@ def vref_decoupling():
 
 def area_params():
     """Top-level parameters that let a bench print the decoupling's area against the array's."""
-    return [f".param vref_decoupling_um2={VREF_CAPACITORS * VREF_CAPACITOR_SIDE_UM ** 2}",
+    return [f".param vref_decoupling_um2={VREF_DECOUPLING_UM2}",
             f".param array_um2={len(WORDS) * len(BITS) * CELL_AREA_UM2}"]
 
 
@@ -88,8 +92,9 @@ def analog_netlist(metered=False):
     lines += [f"xwire_rwl{word} rwl{word} VSS cparasitic C={WIRE_LOAD}" for word in WORDS]
     lines += ["", "* timer lines run the width of the array beside the sense amplifiers"]
     lines += timer_wires()
-    lines += ["", "* VREF decoupling, 10.8 pF; the read_access bench finds a dip of 11 to 23 mV at SAE,",
-              "* more than the 5 mV it was sized for"]
+    lines += ["", f"* VREF decoupling, {VREF_CAPACITORS} MIM capacitors of {VREF_CAPACITOR_SIDE_UM} x "
+              f"{VREF_CAPACITOR_SIDE_UM} um ({VREF_DECOUPLING_UM2:,} um^2, "
+              f"{VREF_DECOUPLING_UM2 * MIM_FF_PER_UM2 / 1000:.1f} pF typical)"]
     lines += vref_decoupling()
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)

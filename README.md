@@ -125,13 +125,13 @@ the real-number model with the parameters of that run's block simulations at eac
 |---|---|---|---|---|
 | typical_bit_errors, macro_typical (whole macro, co-simulated sequencer, no bounce) | 0 bits | 0 of 576 | tt | extracted sense amplifier |
 | bounce_bit_errors, macro_bounce (100 mV p-p bounce through 1 ohm and 1 nH) | 0 bits | 0 of 576 at every corner | all | extracted sense amplifier |
-| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C) | at most 8 ns | 1.24 to 3.49 ns | ss_cold, 70 C | extracted sense amplifier |
+| access_time, read_access (RWL at 50% to SDATA at 50%, 0 and 70 C, each corner's own supply without bounce) | at most 8 ns | 1.24 to 3.49 ns; with the supply at the bounce's low edge, RWL to SDATA at the sequencer's input takes at most 4.19 ns (ss_cold, 0 C; read_margin, signoff sim at every corner on commit 81f51b3) | ss_cold, 70 C | extracted sense amplifier |
 | offset_sigma, sa_offset (bisection, 30 seeds a corner) | at most 5 mV | 4.02 to 4.66 mV | fs_hot | extracted sense amplifier |
 | offset_sigma_stretch | at most 2.5 mV | missed at every corner (stretch) | | extracted sense amplifier |
 | kickback, kickback (active against idle sense amplifier) | at most 10 mV | 2.01 to 5.24 mV | ff_hot | extracted sense amplifier |
 | retention_20us, retention (one column, clock stopped) | 0 reads | 0 | all | extracted sense amplifier |
 | retention_100us_stretch | 0 reads | 0, met (stretch) | all | extracted sense amplifier |
-| read_energy, read_energy (16'hFFFF read after 16'h0000) | at most 10 pJ | 8.23 pJ (16'hAAAA 7.44 pJ) | tt | extracted sense amplifier |
+| read_energy, read_energy (16'hFFFF read after 16'h0000, analog part from VDD and VDDH; the sequencer's clocked power is under Standby power) | at most 10 pJ | 8.23 pJ (16'hAAAA 7.44 pJ) | tt | extracted sense amplifier |
 | preamp_stability (hysteresis of slow sweeps up and down) | at most 1 mV | below 2e-7 mV | all | extracted sense amplifier |
 | model_access_agreement, model (model against the column's transistor read, worst of a fresh one, a zero and the weak one) | at most 20% | 4.23 to 5.95% | ss_cold | model and extracted sense amplifier |
 | sequencer_bench_failures, refresh_interval, seq_bench | 0 failures, at most 10 us | 0, 7.68 us | | sequencer RTL and the model |
@@ -158,7 +158,7 @@ signoff/sense_amp.toml hold:
 | check strobes of the co-simulated stimulus (exactly 36) | cosim_smoke | 36 |
 | read noise, input-referred rms, an estimate from .noise (at most 1 mV) | read_noise | 242 (ss_cold) to 416 uV (ff_hot) |
 | read energy by part at tt: preamplifier tails, output resets, latch, restore, timer, wordline | read_energy | 3.80, 0.35, 0.57, 1.83, 1.49, 0.14 pJ; 7.4 fC drawn on VREF |
-| VREF dip at SAE, with 3,200 um^2 of decoupling against the array's 4,096 um^2 | read_access | 8.7 (ss_cold) to 19.1 mV (ff_hot) |
+| VREF dip at SAE, one column reading with the other 15 sense amplifiers on idle bitlines, 3,200 um^2 of decoupling against the array's 4,096 um^2 (a word with ones on many columns dips further and is not measured) | read_access | 8.7 (ss_cold) to 19.1 mV (ff_hot) |
 | sense amplifier decision on its own extracted netlist (at most 1.5 ns) | sa_decision (sense_amp.toml) | 0.69 to 1.46 ns (ss_cold) |
 | LU.b and wide-metal spacing on the drawn GDS (0 each); kit_rules also prints the netlist's ports with no label, which LVS judges | kit_rules (sense_amp.toml) | 0, 0 (0 unlabelled) |
 | weak one's latch input at SAE, model against transistors (at most 30 mV) | model | 3.1 (sf_cold) to 21.7 mV (ff_hot), the weak one at 0.58 to 0.67 V |
