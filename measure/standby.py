@@ -76,13 +76,16 @@ def refresh_uw(refresh_pj, gap_cycles):
     return 1e6 * refresh_pj * 1e-12 / (gap_cycles * CLOCK_NS * 1e-9)
 
 
-def run_bench(name, workdir, includes, runner):
-    deck, table, arguments, errors = BENCHES[name]
+def simulate(name, workdir, includes, runner):
+    deck = BENCHES[name][0]
     path = workdir / f"{name}.sp"
     path.write_text(compose_deck((ROOT / deck).read_text(), includes))
-    output = runner(path, workdir)
-    figures = table_figures(workdir / table, arguments)
-    return f"{errors} = {read_level(output, errors):g}\n" + figures
+    return runner(path, workdir)
+
+
+def bench_figures(name, workdir, output):
+    _, table, arguments, errors = BENCHES[name]
+    return f"{errors} = {read_level(output, errors):g}\n" + table_figures(workdir / table, arguments)
 
 
 def standby_figures(refresh, idle, slow_cycles):
@@ -122,8 +125,11 @@ def main(argv=None, runner=None):
         includes = [required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), stdcells]
         write_spiceinit(workdir, required("PDK_ROOT"))
         with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = {name: pool.submit(run_bench, name, workdir, includes, runner) for name in BENCHES}
-            outputs = {name: run.result() for name, run in runs.items()}
+            runs = {name: pool.submit(simulate, name, workdir, includes, runner) for name in BENCHES}
+            simulated = {name: run.result() for name, run in runs.items()}
+
+        # the tables are read one at a time, because table_figures swaps the process's sys.stdout
+        outputs = {name: bench_figures(name, workdir, output) for name, output in simulated.items()}
         figures = standby_figures(outputs["refresh_energy"], outputs["idle_power"], arguments.slow_cycles)
     except (SimulationError, ValueError, OSError) as error:
         print(f"standby: {error}", file=sys.stderr)

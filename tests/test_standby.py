@@ -1,3 +1,5 @@
+import threading
+
 import pytest
 
 from measure import standby
@@ -27,9 +29,12 @@ class FakeNgspice:
     def __init__(self, fail=None, garble=None):
         self.fail, self.garble = fail, garble
         self.decks = []
+        self.together = threading.Barrier(2, timeout=10)
 
     def __call__(self, deck, workdir):
         self.decks.append(deck.name)
+        # both simulations return at the same moment, as the side-by-side runs can
+        self.together.wait()
         if deck.stem == self.fail:
             raise standby.SimulationError(f"ngspice exited with 1 on {deck.name}")
         if deck.stem == "refresh_energy":
