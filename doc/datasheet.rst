@@ -135,7 +135,8 @@ RD at the earliest, at ff, 0 C and the bounce's high edge, where the release com
 (read_margin at ff_hot with temp=0 and vdd=1.42, signoff sim on commit b2927ea, the same circuit).
 From RWL to SDATA at the sequencer's input, the read takes longest at ss_cold and 0 C, 4.19 ns at
 the bounce's low edge, where RWL comes 3.89 ns after RD (signoff sim of read_margin at every corner
-on commit 81f51b3, which gives the figures of the table).
+on commit 81f51b3, transistors with the extracted sense amplifier, which gives the figures of the
+table).
 flow/daylong_sequencer.sdc holds 8.514 and 3.125 ns as the slowest and fastest RD-to-SDATA delays
 of the read loop, and gives RWLEN 1.9 ns from the clock edge. A read of 16'hFFFF draws 7.4 fC from
 VREF (read_energy). With one column reading and the other 15 sense amplifiers on idle, precharged
@@ -363,8 +364,8 @@ model parameterised from the same run's block simulations.
      - 0
      - every corner
      - transistors, extracted sense amplifier
-   * - read energy of 16 bits at tt, 25 C, 16'hFFFF after 16'h0000, analog part from VDD and VDDH
-       (read_energy)
+   * - read energy of 16 bits at tt, 25 C, 16'hFFFF after 16'h0000, analog part and the 16 input
+       cells that load SDATA, from VDD and VDDH (read_energy)
      - at most 10 pJ
      - 8.23 pJ (16'hAAAA 7.44 pJ); the sequencer's clocked power is under Standby power
      - tt

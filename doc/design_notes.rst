@@ -1190,3 +1190,15 @@ register in idle would save a few microwatts more, but the floor stays near 90 u
 clock runs. A latch array of the kit's cells leaks 0.13 uW (typical Liberty) and needs no clock.
 The next step is a refresh timer on a slow clock of the chip, which changes the macro's interface
 and is not built.
+
+Standby bench reading its tables in two threads
+-----------------------------------------------
+measure.standby ran refresh_energy and idle_power side by side and read each table in its pool
+thread through measure.energy, whose lines it caught with contextlib.redirect_stdout. That swaps
+the process's sys.stdout, so when both threads read at once one thread's figures could land in
+the other's buffer, and the bench failed for want of a figure. Real runs end minutes apart, so no
+CI run had met it. The unit test with a fake simulator, whose runs end at once, failed in the
+clean-clone CI run of commit 0515021. The pool now runs only the simulations, and the tables are
+read one at a time afterwards. tests/test_standby.py holds both fake runs at a barrier so that
+they return together, and with it the old code failed 16 of 20 runs of that file and the new one
+none (pytest on commit ba3a91a).

@@ -131,7 +131,7 @@ the real-number model with the parameters of that run's block simulations at eac
 | kickback, kickback (active against idle sense amplifier) | at most 10 mV | 2.01 to 5.24 mV | ff_hot | extracted sense amplifier |
 | retention_20us, retention (one column, clock stopped) | 0 reads | 0 | all | extracted sense amplifier |
 | retention_100us_stretch | 0 reads | 0, met (stretch) | all | extracted sense amplifier |
-| read_energy, read_energy (16'hFFFF read after 16'h0000, analog part from VDD and VDDH; the sequencer's clocked power is under Standby power) | at most 10 pJ | 8.23 pJ (16'hAAAA 7.44 pJ) | tt | extracted sense amplifier |
+| read_energy, read_energy (16'hFFFF read after 16'h0000, analog part and the 16 input cells that load SDATA, from VDD and VDDH; the sequencer's clocked power is under Standby power) | at most 10 pJ | 8.23 pJ (16'hAAAA 7.44 pJ) | tt | extracted sense amplifier |
 | preamp_stability (hysteresis of slow sweeps up and down) | at most 1 mV | below 2e-7 mV | all | extracted sense amplifier |
 | model_access_agreement, model (model against the column's transistor read, worst of a fresh one, a zero and the weak one) | at most 20% | 4.23 to 5.95% | ss_cold | model and extracted sense amplifier |
 | sequencer_bench_failures, refresh_interval, seq_bench | 0 failures, at most 10 us | 0, 7.68 us | | sequencer RTL and the model |
